@@ -1,0 +1,51 @@
+CORES ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: deps sim test unit signoff pending clean
+
+deps:
+	@scripts/deps.sh
+
+sim: deps
+	signoff sim signoff/jersigma.toml loop --corner tt
+
+unit: deps
+	tclsh tests/all.tcl
+
+signoff: deps
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(CORES) || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build
+
+# review runs; each writes its record under doc/records
+RECORD = scripts/record.sh
+
+.PHONY: review review-reset review-sampling review-cm review-ota2-swing review-runtime fault-swapped-tap-pair
+
+review: review-reset review-sampling review-cm review-ota2-swing review-runtime fault-swapped-tap-pair
+
+review-reset: deps
+	$(RECORD) review-reset signoff sim signoff/jersigma.toml reset_hold --corner ff_hot,ss_cold
+
+review-sampling: deps
+	$(RECORD) review-sampling signoff sim signoff/jersigma.toml sampling --corner ss_cold
+
+review-cm: deps
+	$(RECORD) review-cm signoff sim signoff/jersigma.toml cm_check --corner ss_cold
+
+review-ota2-swing: deps
+	$(RECORD) review-ota2-swing signoff sim signoff/jersigma.toml ota2_swing --corner ss_cold,tt,ff_hot
+
+review-runtime: deps
+	LOOP_TIMING=20 $(RECORD) review-runtime signoff sim signoff/jersigma.toml loop --corner tt,ss_cold --samples 0
+
+fault-swapped-tap-pair: deps
+	scripts/fault.sh tests/faults/swapped_tap_pair.patch fault-swapped-tap-pair loop --corner tt --samples 0

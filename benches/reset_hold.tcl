@@ -1,0 +1,83 @@
+# rst held for ten clocks with the clock running, then released with zero input
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib measure.tcl]
+source [file join $here .. lib spice.tcl]
+
+set vdd [spice::env SIGNOFF_VDD]
+set period 1.5625e-6
+set hold_clocks 10
+set after_clocks 6
+set release [expr {($hold_clocks + 0.25) * $period}]
+set stop [expr {$release + ($after_clocks + 0.5) * $period}]
+set probes {v(dclk) v(xdut.strb) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)}
+set bits {v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)}
+
+set deck [string map [list @PREAMBLE@ [spice::preamble {integ1 integ2 quantizer jersigma}] \
+    @REFERENCES@ [spice::references] @CLOCK@ [spice::clock $vdd] @INSTANCE@ [spice::instance] \
+    @LOADS@ [spice::output_loads] @VDD@ $vdd @RELEASE@ $release @RELEASE2@ [expr {$release + 1e-9}] \
+    @STOP@ $stop @PROBES@ [join [concat $probes $bits]]] {reset hold bench
+@PREAMBLE@
+
+vdd vdd 0 @VDD@
+@REFERENCES@
+@CLOCK@
+vrst rst_src 0 pwl(0 @VDD@ @RELEASE@ @VDD@ @RELEASE2@ 0)
+rrst rst_src rst 100
+vinp inp_src 0 0.9
+rinp inp_src vinp 1k
+vinn inn_src 0 0.9
+rinn inn_src vinn 1k
+@INSTANCE@
+@LOADS@
+
+.control
+save @PROBES@
+tran 1n @STOP@ 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata hold.txt @PROBES@
+.endc
+.end
+}]
+spice::run reset_hold $deck
+
+set table [measure::read_table [file join [spice::env SIGNOFF_DIR] hold.txt]]
+set times [measure::column $table time]
+proc differential {table name} {
+    lmap p [measure::column $table v(xdut.${name}p)] n [measure::column $table v(xdut.${name}n)] {expr {$p - $n}}
+}
+set v1 [differential $table v1]
+set v2 [differential $table v2]
+set idd [lmap i [measure::column $table i(vdd)] {expr {-$i}}]
+
+# supply current clock by clock over the second half of the hold
+set averages {}
+for {set k [expr {$hold_clocks / 2}]} {$k < $hold_clocks} {incr k} {
+    lappend averages [measure::average $times $idd [expr {$k * $period}] [expr {($k + 1) * $period}]]
+}
+set mean [expr {[tcl::mathop::+ {*}$averages] / [llength $averages]}]
+set spread [expr {100.0 * ([tcl::mathfunc::max {*}$averages] - [tcl::mathfunc::min {*}$averages]) / $mean}]
+
+set first_p2 {}
+foreach t [measure::crossings $times [measure::column $table v(xdut.p2)] [expr {$vdd / 2.0}] rise] {
+    if {$t > $release} { set first_p2 $t; break }
+}
+if {$first_p2 eq {}} {
+    error "reset_hold: no phi2 after release"
+}
+
+# v2 movement in the 20 ns before each strobe after release
+set ring 0.0
+foreach t [measure::crossings $times [measure::column $table v(xdut.strb)] [expr {$vdd / 2.0}] rise] {
+    if {$t < $release} continue
+    set move [expr {abs([measure::value_at $times $v2 $t] - [measure::value_at $times $v2 [expr {$t - 20e-9}]])}]
+    set ring [expr {max($ring, $move)}]
+}
+
+set codes [measure::sample_codes $table v(dclk) $bits 100e-9 $vdd]
+puts "idd_hold_ua = [format %.2f [expr {$mean * 1e6}]]"
+puts "idd_spread_pct = [format %.3f $spread]"
+puts "v2_release_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v2 $release]}]]"
+puts "v1_first_phi2_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v1 $first_p2]}]]"
+puts "v2_ring_mv = [format %.3f [expr {1e3 * $ring}]]"
+puts "codes after release: [lrange $codes end-[expr {$after_clocks - 1}] end]"

@@ -1,0 +1,103 @@
+# start-up from a discharged circuit under a fast and a slow supply ramp, against the running state
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib measure.tcl]
+source [file join $here .. lib spice.tcl]
+
+set vdd [spice::env SIGNOFF_VDD]
+set tol 0.02
+# the bias core's resistor carries the reference current, so its voltage tracks that current
+set bias_node xdut.xbias.ns
+set probes [list v($bias_node) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)]
+set runs {
+    running 0 15e-6
+    fast 1e-6 25e-6
+    slow 40e-6 70e-6
+}
+
+proc deck {name ramp stop} {
+    global vdd probes
+    if {$ramp > 0} {
+        set supply "vdd vdd 0 pwl(0 0 $ramp $vdd)"
+        set start "uic"
+    } else {
+        set supply "vdd vdd 0 $vdd"
+        set start ""
+    }
+    return [string map [list @PREAMBLE@ [spice::preamble {integ1 integ2 quantizer jersigma}] \
+        @SUPPLY@ $supply @START@ $start @STOP@ $stop @PROBES@ [join $probes] \
+        @REFERENCES@ [spice::references] @CLOCK@ [spice::clock $vdd] @INSTANCE@ [spice::instance] \
+        @LOADS@ [spice::output_loads]] {start-up bench
+@PREAMBLE@
+
+@SUPPLY@
+@REFERENCES@
+@CLOCK@
+vrst rst 0 0
+vinp inp_src 0 0.9
+rinp inp_src vinp 1k
+vinn inn_src 0 0.9
+rinn inn_src vinn 1k
+
+@INSTANCE@
+@LOADS@
+
+.control
+save v(dclk) @PROBES@
+tran 2n @STOP@ 0 10n @START@
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt v(dclk) @PROBES@
+.endc
+.end
+}]
+}
+
+# bias voltage and both output common modes, sampled 300 ns into each phi2
+proc sample {name} {
+    global vdd bias_node
+    set table [measure::read_table [file join [spice::env SIGNOFF_DIR] samples.txt]]
+    file rename -force [file join [spice::env SIGNOFF_DIR] samples.txt] [file join [spice::env SIGNOFF_DIR] $name.txt]
+    set times [measure::column $table time]
+    set edges [measure::crossings $times [measure::column $table v(dclk)] [expr {$vdd / 2.0}] rise]
+    set at {}
+    set bias {}
+    set cm1 {}
+    set cm2 {}
+    foreach edge $edges {
+        set t [expr {$edge + 300e-9}]
+        if {$t > [lindex $times end]} break
+        lappend at $t
+        lappend bias [measure::value_at $times [measure::column $table v($bias_node)] $t]
+        set p [measure::value_at $times [measure::column $table v(xdut.v1p)] $t]
+        set n [measure::value_at $times [measure::column $table v(xdut.v1n)] $t]
+        lappend cm1 [expr {($p + $n) / 2}]
+        set p [measure::value_at $times [measure::column $table v(xdut.v2p)] $t]
+        set n [measure::value_at $times [measure::column $table v(xdut.v2n)] $t]
+        lappend cm2 [expr {($p + $n) / 2}]
+    }
+    if {[llength $at] < 4} {
+        error "startup: $name has only [llength $at] phi2 samples"
+    }
+    return [list $at [list $bias $cm1 $cm2]]
+}
+
+set worst 0.0
+foreach {name ramp stop} $runs {
+    spice::run $name [deck $name $ramp $stop]
+    lassign [sample $name] at series
+    if {$name eq "running"} {
+        set refs [lmap values $series {lindex $values end}]
+        # about 1 uA through the core's 72 kohm; far below that, the reference itself is the dead state
+        if {[lindex $refs 0] < 0.02} {
+            error "startup: the running state has no bias current ([lindex $refs 0] V on the core resistor)"
+        }
+        puts "running_bias_v = [format %.4f [lindex $refs 0]]"
+        puts "running_cm1_v = [format %.4f [lindex $refs 1]]"
+        puts "running_cm2_v = [format %.4f [lindex $refs 2]]"
+        continue
+    }
+    set settle [measure::startup_time $at $series $refs $tol $ramp]
+    puts "${name}_us = [format %.2f [expr {$settle * 1e6}]]"
+    set worst [expr {max($worst, $settle)}]
+}
+puts "settle_us = [format %.2f [expr {$worst * 1e6}]]"

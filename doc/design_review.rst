@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and reviewed again later from the
+specification and the plan alone. Each row is a failing case that was shown for the plan, what was changed, and
+the row, test or run that covers it now. Severity is high where a row of the specification would be missed
+silently, and medium where a margin or a check was missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - ota2 sized for its phi2 feedback factor (0.19) and an 8 MHz crossover sits at 0.8 in phi1 with only
+       Cf2 and parasitics, where the crossover moves to 23 to 40 MHz and the margin falls to between 28 and
+       -3 degrees, while the comparators strobe 20 ns into phi1 on a ringing v2.
+     - high
+     - ota2 crosses over at 2 to 3 MHz in phi2 with a nulling resistor; both amplifiers keep 45 degrees in
+       their phi1 and reset networks; the strobe comes at least 100 ns into phi1.
+     - rows ota1_hold_pm and ota2_hold_pm at every corner; ``make review-reset`` (v2 at the strobe).
+   * - 2
+     - rst shorted Cf2 with the clocks running, so in phi2 the margin fell below zero and v2 was random at
+       release.
+     - medium
+     - the clock generator holds phi1 while rst is high; rst also ties the summing nodes to the top-plate
+       level; the reset network is part of the hold margin rows.
+     - rows ota1_hold_pm and ota2_hold_pm; ``make review-reset`` at ff_hot and ss_cold, recorded in
+       doc/records/review-reset.txt.
+   * - 3
+     - OTA noise was referred to the input with the continuous-time gain and integrated over the signal band
+       only, reading thermal noise about 7 dB low and flicker noise 6 dB high.
+     - high
+     - the summing-node density is referred with the charge gain (Cs1 + Cdac1)/Cs1 = 2, flicker counted once
+       in band and white noise folded by 1/OSR.
+     - noise bench; tests noise-2 and noise-3 in tests/measure.test.
+   * - 4
+     - 35 kohm sampling switches with the 1 kohm source and 1.64 pF at high capacitance leave a 0.17%
+       signal-dependent residual and third-order distortion near -71.5 dBc.
+     - medium
+     - integ1 sampling switches are at most 8 kohm over the signal range at ss_cold.
+     - ``make review-sampling``, recorded in doc/records/review-sampling.txt.
+   * - 5
+     - the DC mean-code test cannot fail for most dynamic faults (a stuck thermometer bit gives 0.000% FS),
+       and no main-function row stood at the typical corner alone.
+     - high
+     - the loop bench adds 128 clocks of a -3 dBFS sine and a row requires all eight codes at every corner;
+       the DC test with three mismatch samples is the typical-corner row.
+     - rows loop_codes and loop_dc_mismatch; tests/faults/swapped_tap_pair.patch, recorded in
+       doc/records/fault-swapped-tap-pair.txt.
+   * - 6
+     - the CI schedule did not close with 13 to 14 whole-circuit transients.
+     - high
+     - one whole-circuit loop bench gives the DC error, missing codes and power from one transient; three
+       mismatch samples; only needed nodes saved.
+     - ``make review-runtime``, recorded in doc/records/review-runtime.txt with CI's wall time.
+   * - 7
+     - the OTA input common mode followed the input common mode, and rst put the input pair at the output
+       common mode, where a PMOS pair is cut off at ss_cold.
+     - medium
+     - the two Cs1 bottom plates are shorted in phi2; rst ties the summing nodes to the top-plate level; the
+       input pairs are NMOS at 0.9 V.
+     - ``make review-cm``, recorded in doc/records/review-cm.txt.
+   * - 8
+     - ota2's +-0.6 V a side is out of reach at 1.62 V.
+     - medium
+     - +-0.45 V a side at 1.62 V; the model will clip v2 there.
+     - ``make review-ota2-swing``, recorded in doc/records/review-ota2-swing.txt.
+   * - 9
+     - a configuration of kind models runs no DRC or LVS, so the drawn integrator and the planted layout
+       fault would go unchecked.
+     - medium
+     - each drawn block gets a configuration of kind analog with its own locked row.
+     - not built yet: listed in signoff/pending under layout and fault_layout.
+   * - 10
+     - a routing error of 0.5 fF rms between the DAC1 bits and the summing nodes is five unit sigmas and
+       would take SNDR below 68 dB, while the model draws only the kit's statistics and every row passes.
+     - high
+     - the model will take each DAC1 bit's charge from the extracted integ1, times the seed-1 mismatch.
+     - not built yet: listed in signoff/pending as dac1_extracted_charge.
+   * - 11
+     - ota1 gain halving at the signal peak gives a -66 dBc third harmonic in band, which a model with one
+       gain figure cannot show.
+     - high
+     - the model will take ota1 gain against differential output over +-0.7 V at each corner.
+     - not built yet: listed in signoff/pending as ota1_gain_curve.
+   * - 12
+     - a constant-gm bias that never starts is steady, so a start-up time judged against its own final value
+       passes at the dead state.
+     - high
+     - start-up is judged against the running state of a steady-supply run, which must itself carry bias
+       current; the circuit starts discharged with rst low and the clock running, under a 1 us and a 40 us
+       supply ramp; a circuit that ends away from the running state fails the bench.
+     - startup bench; tests startup-1 to startup-3 in tests/measure.test.
