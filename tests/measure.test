@@ -49,19 +49,19 @@ test table-6 {a vector that was not saved fails} -body {
 } -returnCodes error -match glob -result {*no vector 'v(t7)'*}
 
 test figures-1 {measures are read by name} -body {
-    measure::read_figures [file join $cases figures_ok.log] {q_vdd q_vrefp}
+    measure::read_figures [file join $cases figures_ok.txt] {q_vdd q_vrefp}
 } -result {q_vdd -1.25000e-10 q_vrefp 2.0e-12}
 
 test figures-4 {a vector name with brackets and dots is matched literally} -body {
-    measure::read_figures [file join $cases figures_ok.log] {v(xi1.sp)}
+    measure::read_figures [file join $cases figures_ok.txt] {v(xi1.sp)}
 } -result {v(xi1.sp) 9.0217381670e-01}
 
 test figures-2 {a failed measure fails} -body {
-    measure::read_figures [file join $cases figures_failed.log] {q_vdd}
+    measure::read_figures [file join $cases figures_failed.txt] {q_vdd}
 } -returnCodes error -match glob -result {*'failed', not a number*}
 
 test figures-3 {an absent measure fails} -body {
-    measure::read_figures [file join $cases figures_ok.log] {q_vcm}
+    measure::read_figures [file join $cases figures_ok.txt] {q_vcm}
 } -returnCodes error -match glob -result {*'q_vcm' missing*}
 
 # averages
