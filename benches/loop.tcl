@@ -35,7 +35,9 @@ foreach {source node} $sources {
     lappend measures "meas tran e_$source integ p_$source from=$window_start to=$window_stop"
 }
 
-set deck [string map [list \
+set breakpoints [spice::strobe_breakpoints 0 $period [expr {int(ceil($stop / $period))}] [spice::strobe_delay $vdd]]
+
+set deck [string map [list @BREAKPOINTS@ $breakpoints \
     @PREAMBLE@ [spice::preamble {integ1 integ2 quantizer jersigma}] \
     @RELEASE@ $release @RELEASE2@ [expr {$release + 1e-9}] \
     @DCP@ [expr {$input_cm + $input_dc / 2}] @DCN@ [expr {$input_cm - $input_dc / 2}] \
@@ -61,6 +63,7 @@ rinn inn_src vinn 1k
 
 @INSTANCE@
 @LOADS@
+@BREAKPOINTS@
 
 .option klu
 .control

@@ -1,4 +1,5 @@
 quantizer check: code errors, decision time, kickback and ladder current
+.include $ROOT/spice/quantizer.spice
 
 vsup vdd 0 {vdd}
 
@@ -88,7 +89,7 @@ while n < length(v2set)
     end
 
     * thermometer before strobe fall and before the next strobe
-    if abs(v2set[n] - thr) ge 0.02
+    if abs(v2set[n] - thr) ge 0.0199
       let tsample = fall - 10n
       meas tran qend find v($out) at=$&tsample
       let tsample = rise + period - 10n

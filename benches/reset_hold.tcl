@@ -1,11 +1,13 @@
-# rst held for ten clocks with the clock running, then released with zero input
+# rst held with the clock running, then released with zero input; the first clocks of the hold are
+# left out, because the common-mode feedback still converges from the arbitrary initial charge there
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib spice.tcl]
 
 set vdd [spice::env SIGNOFF_VDD]
 set period 1.5625e-6
-set hold_clocks 10
+set hold_clocks 24
+set judged_clocks 10
 set after_clocks 6
 set release [expr {($hold_clocks + 0.25) * $period}]
 set stop [expr {$release + ($after_clocks + 0.5) * $period}]
@@ -30,6 +32,7 @@ rinn inn_src vinn 1k
 @INSTANCE@
 @LOADS@
 
+.option klu
 .control
 save @PROBES@
 tran 1n @STOP@ 0 5n
@@ -50,9 +53,9 @@ set v1 [differential $table v1]
 set v2 [differential $table v2]
 set idd [lmap i [measure::column $table i(vdd)] {expr {-$i}}]
 
-# supply current clock by clock over the second half of the hold
+# supply current clock by clock over the last clocks of the hold
 set averages {}
-for {set k [expr {$hold_clocks / 2}]} {$k < $hold_clocks} {incr k} {
+for {set k [expr {$hold_clocks - $judged_clocks}]} {$k < $hold_clocks} {incr k} {
     lappend averages [measure::average $times $idd [expr {$k * $period}] [expr {($k + 1) * $period}]]
 }
 set mean [expr {[tcl::mathop::+ {*}$averages] / [llength $averages]}]
@@ -78,6 +81,6 @@ set codes [measure::sample_codes $table v(dclk) $bits 100e-9 $vdd]
 puts "idd_hold_ua = [format %.2f [expr {$mean * 1e6}]]"
 puts "idd_spread_pct = [format %.3f $spread]"
 puts "v2_release_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v2 $release]}]]"
-puts "v1_first_phi2_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v1 $first_p2]}]]"
+puts "v1_first_phi2_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v1 [expr {$first_p2 - 2e-9}]]}]]"
 puts "v2_ring_mv = [format %.3f [expr {1e3 * $ring}]]"
 puts "codes after release: [lrange $codes end-[expr {$after_clocks - 1}] end]"

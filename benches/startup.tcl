@@ -9,8 +9,8 @@ set tol 0.02
 set bias_node xdut.xbias.ns
 set probes [list v($bias_node) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)]
 set runs {
-    running 0 15e-6
-    fast 1e-6 25e-6
+    running 0 30e-6
+    fast 1e-6 30e-6
     slow 40e-6 70e-6
 }
 
@@ -41,6 +41,7 @@ rinn inn_src vinn 1k
 @INSTANCE@
 @LOADS@
 
+.option klu
 .control
 save v(dclk) @PROBES@
 tran 2n @STOP@ 0 10n @START@
@@ -52,33 +53,35 @@ wrdata samples.txt v(dclk) @PROBES@
 }]
 }
 
-# bias voltage and both output common modes, sampled 300 ns into each phi2
+# bias voltage and both output common modes, each averaged over one clock from a dclk rise to the next,
+# since the outputs of a switched circuit move within the clock
 proc sample {name} {
     global vdd bias_node
-    set table [measure::read_table [file join [spice::env SIGNOFF_DIR] samples.txt]]
-    file rename -force [file join [spice::env SIGNOFF_DIR] samples.txt] [file join [spice::env SIGNOFF_DIR] $name.txt]
+    set dir [spice::env SIGNOFF_DIR]
+    file rename -force [file join $dir samples.txt] [file join $dir $name.txt]
+    set table [measure::read_table [file join $dir $name.txt]]
     set times [measure::column $table time]
     set edges [measure::crossings $times [measure::column $table v(dclk)] [expr {$vdd / 2.0}] rise]
+    set bias_v [measure::column $table v($bias_node)]
+    foreach stage {1 2} {
+        set cm$stage [lmap p [measure::column $table v(xdut.v${stage}p)] n [measure::column $table v(xdut.v${stage}n)] {
+            expr {($p + $n) / 2}
+        }]
+    }
     set at {}
-    set bias {}
-    set cm1 {}
-    set cm2 {}
-    foreach edge $edges {
-        set t [expr {$edge + 300e-9}]
-        if {$t > [lindex $times end]} break
-        lappend at $t
-        lappend bias [measure::value_at $times [measure::column $table v($bias_node)] $t]
-        set p [measure::value_at $times [measure::column $table v(xdut.v1p)] $t]
-        set n [measure::value_at $times [measure::column $table v(xdut.v1n)] $t]
-        lappend cm1 [expr {($p + $n) / 2}]
-        set p [measure::value_at $times [measure::column $table v(xdut.v2p)] $t]
-        set n [measure::value_at $times [measure::column $table v(xdut.v2n)] $t]
-        lappend cm2 [expr {($p + $n) / 2}]
+    set series {{} {} {}}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        lappend at $stop
+        set index 0
+        foreach values [list $bias_v $cm1 $cm2] {
+            lset series $index [concat [lindex $series $index] [measure::average $times $values $start $stop]]
+            incr index
+        }
     }
     if {[llength $at] < 4} {
-        error "startup: $name has only [llength $at] phi2 samples"
+        error "startup: $name has only [llength $at] whole clocks"
     }
-    return [list $at [list $bias $cm1 $cm2]]
+    return [list $at $series]
 }
 
 set worst 0.0
@@ -86,7 +89,9 @@ foreach {name ramp stop} $runs {
     spice::run $name [deck $name $ramp $stop]
     lassign [sample $name] at series
     if {$name eq "running"} {
-        set refs [lmap values $series {lindex $values end}]
+        set refs [lmap values $series {
+            expr {([lindex $values end] + [lindex $values end-1] + [lindex $values end-2] + [lindex $values end-3]) / 4}
+        }]
         # about 1 uA through the core's 72 kohm; far below that, the reference itself is the dead state
         if {[lindex $refs 0] < 0.02} {
             error "startup: the running state has no bias current ([lindex $refs 0] V on the core resistor)"

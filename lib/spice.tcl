@@ -74,3 +74,49 @@ proc spice::output_loads {} {
 proc spice::instance {} {
     return "xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst t0 t1 t2 t3 t4 t5 t6 dclk jersigma"
 }
+
+# the comparators regenerate within a nanosecond after the strobe, an internal edge that ngspice can step
+# over in one long time step; a noiseless latch then stays at its balance point. A dummy source with corners
+# through each strobe window forces short steps there. The delay from the clock's rising edge to the strobe
+# is measured first on the clock generator alone at this corner.
+proc spice::strobe_delay {vdd} {
+    set deck [string map [list @PREAMBLE@ [preamble {}] @VDD@ $vdd @CLOCK@ [clock $vdd]] {strobe delay
+@PREAMBLE@
+vdd vdd 0 @VDD@
+@CLOCK@
+vrst rst 0 0
+xbias ib1 ib2 ib3 vdd 0 bias
+xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclk clk rst ib3 p1 p1b p1e p1eb p2 p2b strb rs rsb dclk c1 c1b c2 c2b vdd 0 clockgen
+cstrb strb 0 150f
+cp1 p1 0 300f
+.control
+tran 0.1n 4.8u 0 1n
+meas tran tstrb when v(strb)=@HALF@ rise=2
+let strobe_delay = tstrb - 1.5625e-6
+print strobe_delay
+.endc
+.end
+}]
+    set deck [string map [list @HALF@ [expr {$vdd / 2.0}]] $deck]
+    set log [run strobe_delay $deck]
+    source [file join $::spice::root lib measure.tcl]
+    set delay [dict get [measure::read_figures $log strobe_delay] strobe_delay]
+    if {$delay < 50e-9 || $delay > 700e-9} {
+        error "spice: strobe delay of $delay s is outside phi1"
+    }
+    return $delay
+}
+
+# a dummy source whose corners fall every 0.1 ns from 0.5 ns before to 3 ns after each strobe
+proc spice::strobe_breakpoints {first_rise period count delay} {
+    set points {0 0}
+    for {set k 0} {$k < $count} {incr k} {
+        set strobe [expr {$first_rise + $k * $period + $delay}]
+        for {set step -5} {$step <= 30} {incr step} {
+            lappend points [format %.5e [expr {$strobe + $step * 1e-10}]] [expr {($step + 5) % 2 ? 1e-3 : 0}]
+        }
+    }
+    return "vbreak break 0 pwl([join $points])\nrbreak break 0 1meg"
+}

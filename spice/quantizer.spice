@@ -17,7 +17,7 @@ xr13 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr14 tap13 vrefp vss sky130_fd_pr__res_high_po w=0.35 l=27
 
 * tap decoupling against comparator kickback
-xd1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xd1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, keeps the tap within a few mV at the strobe
 xd3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xd5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xd7 tap7 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

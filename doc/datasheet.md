@@ -1,0 +1,78 @@
+# jersigma datasheet
+
+jersigma is a second-order, single-loop, fully differential switched-capacitor delta-sigma modulator with
+an eight-level flash quantizer and a unary capacitor DAC, on SKY130 at 1.8 V. It converts a differential
+input in a 5 kHz band at 640 kHz (OSR 64) and gives a thermometer code t[6:0] with a data clock dclk. It is
+meant to sit beside every supply domain of a power manager and measure its voltage and current.
+
+## Loop
+
+Both integrators delay, with a = 1/2, b = 2 and c1 = c2 = 1:
+
+    v1[n+1] = v1[n] + a (x[n] - y[n])
+    v2[n+1] = v2[n] + b (v1[n] - y[n])        y[n] = (2k - 7)/7 * 0.8 V, k = count of ones in t[6:0]
+
+so STF = z^-2 and NTF = (1 - z^-1)^2. The quantizer thresholds on v2 are 0, +-0.229, +-0.457 and
++-0.686 V differential. Full scale (FS) is 1.6 V differential, from -0.8 V to +0.8 V, so a DC input of
++0.25 FS is +0.4 V differential and 1% FS is 16 mV.
+
+## Ports
+
+| port | direction | level |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vinp, vinn | input | common mode 0.8 to 1.0 V, +-0.4 V a side at full scale, source up to 1 kohm a side |
+| vrefp, vrefn, vcm | reference | 1.3 V, 0.5 V and 0.9 V, each up to 500 ohm |
+| clk | input | 640 kHz, 50% duty, 0 to vdd |
+| rst | input | active high; clears both integrators while the clock runs |
+| t0 to t6 | output | thermometer code, valid from the strobe to the next strobe |
+| dclk | output | phi2 buffered; t[6:0] is stable while dclk is high |
+
+## Timing
+
+| phase | width at tt | what happens |
+|---|---|---|
+| phi1 | about 760 ns | integ1 samples the input on Cs1 (bottom-plate sampling: p1e opens the top plates 6 ns first), integ2 samples v1, integ2 holds v2, the DAC units sit at vcm |
+| strobe | rises about 300 ns into phi1 | seven comparators decide on the held v2; their latches hold t[6:0] |
+| phi2 | about 760 ns | both integrators integrate; the Cs1 bottom plates are shorted together; each DAC unit goes to vrefp or vrefn as its bit says |
+
+While rst is high the clock generator holds phi1, the feedback capacitors are shorted and the summing
+nodes are tied to vcm. The common-mode feedback runs on its own free-running phases, c1 and c2, so that
+it keeps the outputs at vcm during reset too.
+
+## Capacitors and noise
+
+| capacitor | per side | built from |
+|---|---|---|
+| Cs1, Cdac1 | 1.44 pF each | 7 units of 10 x 10 um cap_mim_m3_1 (one DAC unit per bit) |
+| Cf1 | 2.88 pF | 14 units |
+| Cs2 | 373 fF | 14 units of 3.5 x 3.5 um |
+| Cdac2 | 7 x 53 fF | 2 units per bit |
+| Cf2 | 186 fF | 7 units |
+
+The in-band noise is estimated as (2kT/(OSR Cs))(1 + Cdac/Cs) plus the noise of the first integrator's
+summing node from .noise in phi2, referred to the input with the charge gain (Cs1 + Cdac1)/Cs1 = 2, counted
+once in band and with its wide-band part folded by 1/OSR. ngspice has no periodic noise analysis, so this is
+an estimate.
+
+@NOISE@
+
+## Results
+
+@RESULTS@
+
+## Changes from the published design
+
+The architecture was published as a 0.18 um, 1.8 V design with OSR 96, a 3-bit flash quantizer and a
+3.6 pF sampling capacitor; its designers sized it with the ideal quantization formula, predicted 106 dB and
+measured 82 dB (reference thesis, section 4.5 and its Table 4.1). jersigma differs as follows.
+
+| item | published | jersigma | why |
+|---|---|---|---|
+| process | 0.18 um | SKY130 | the kit on hand |
+| OSR, clock | 96 | 64 at 640 kHz | 5 kHz band at a low clock, for power |
+| full scale | | 1.6 V differential | +-0.4 V a side around 0.9 V at 1.62 V supply |
+| sizing of Cs | ideal quantization formula | kT/C-aware budget, P_Q + (2kT/(OSR Cs))(1 + Cdac/Cs) | the ideal formula ignores the charge noise of every unit capacitor, which is what separated 106 dB from 82 dB |
+| Cs1 | 3.6 pF | 1.44 pF | kT/C alone needs 86 fF; the DAC unit's matching (0.047% for 10 x 10 um) sets the unit, and seven units make Cs1 |
+| OTA | | two-stage Miller, NMOS low-vt input pair | the input common mode of 0.9 V leaves a PMOS pair no headroom at ss, 1.62 V, -40 C |
+| reset | | clock held in phi1, CMFB free-running | a reset with the clocks running left ota2 without phase margin in phi2 |
