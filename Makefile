@@ -28,9 +28,9 @@ clean:
 # review runs; each writes its record under doc/records
 RECORD = scripts/record.sh
 
-.PHONY: review review-reset review-sampling review-cm review-ota2-swing review-runtime fault-swapped-tap-pair
+.PHONY: review review-reset review-sampling review-cm review-ota2-swing review-offset review-runtime fault-swapped-tap-pair
 
-review: review-reset review-sampling review-cm review-ota2-swing review-runtime fault-swapped-tap-pair
+review: review-reset review-sampling review-cm review-ota2-swing review-offset review-runtime fault-swapped-tap-pair
 
 review-reset: deps
 	$(RECORD) review-reset signoff sim signoff/jersigma.toml reset_hold --corner ff_hot,ss_cold
@@ -44,8 +44,20 @@ review-cm: deps
 review-ota2-swing: deps
 	$(RECORD) review-ota2-swing signoff sim signoff/jersigma.toml ota2_swing --corner ss_cold,tt,ff_hot
 
+# the short run prints run statistics and no row figures, so signoff sim reports the rows unmeasured;
+# the target checks the statistics instead
+review-offset: deps
+	$(RECORD) review-offset signoff sim signoff/jersigma.toml offset_drift --corner tt,ss_cold,ff_hot
+
 review-runtime: deps
-	LOOP_TIMING=20 $(RECORD) review-runtime signoff sim signoff/jersigma.toml loop --corner tt,ss_cold --samples 0
+	-$(RECORD) review-runtime env LOOP_TIMING=20 signoff sim signoff/jersigma.toml loop --corner tt,ss_cold --samples 0
+	@for corner in tt ss_cold; do grep -q "^loop $$corner: .*cpu_s=" doc/records/review-runtime.txt || \
+	    { echo "review-runtime: no run statistics at $$corner"; exit 1; }; done
 
 fault-swapped-tap-pair: deps
 	scripts/fault.sh tests/faults/swapped_tap_pair.patch fault-swapped-tap-pair loop --corner tt --samples 0
+
+.PHONY: plots
+plots: deps
+	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	scripts/plots.sh

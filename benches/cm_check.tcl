@@ -11,12 +11,6 @@ set step 16.8e-6
 set reset_on 20.45e-6
 set levels {0.8 1.0}
 
-proc first_after {edges t} {
-    foreach edge $edges {
-        if {$edge > $t} { return $edge }
-    }
-    return {}
-}
 
 # operating point with phi2 held
 set op [measure::read_table [file join $env(SIGNOFF_DIR) hold_op.txt]]
@@ -42,15 +36,13 @@ close $fh
 if {[llength $devices] == 0} {
     error "cm_check: no transistors found in ota1"
 }
-set least {}
+set entries {}
 foreach name $devices {
     set vds [op_value ${name}_vds]
     set vdsat [op_value ${name}_vdsat]
-    set margin [expr {$vds - $vdsat}]
-    if {$least eq {} || $margin < [lindex $least 1]} {
-        set least [list $name $margin $vds $vdsat]
-    }
+    lappend entries [list $name [expr {$vds - $vdsat}] $vds $vdsat]
 }
+set least [measure::least_margin $entries]
 
 # clocked runs
 set swing 0.0
@@ -75,7 +67,7 @@ foreach level $levels {
     set settled 0.0
     foreach rise $rises {
         if {$rise < $release} continue
-        set fall [first_after $falls $rise]
+        set fall [measure::first_after $falls $rise]
         if {$fall eq {} || $rise > $step} break
         foreach t $times value $cm {
             if {$t >= $rise && $t <= $fall} { set swing [expr {max($swing, abs($value))}] }
@@ -92,11 +84,11 @@ foreach level $levels {
 
     # reset pulse: rs falls in phi1, v1 read as phi2 next rises
     set rs_falls [measure::crossings $times [measure::column $table v(rs)] $half fall]
-    set off [first_after $rs_falls $reset_on]
+    set off [measure::first_after $rs_falls $reset_on]
     if {$off eq {}} {
         error "cm_check: input common mode $level V shows no end to the reset pulse"
     }
-    set first [first_after $rises $reset_on]
+    set first [measure::first_after $rises $reset_on]
     if {$first eq {}} {
         error "cm_check: input common mode $level V has no phi2 after the reset pulse"
     }

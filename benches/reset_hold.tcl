@@ -14,7 +14,8 @@ set stop [expr {$release + ($after_clocks + 0.5) * $period}]
 set probes {v(dclk) v(xdut.strb) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)}
 set bits {v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)}
 
-set deck [string map [list @PREAMBLE@ [spice::preamble {integ1 integ2 quantizer jersigma}] \
+set breakpoints [spice::strobe_breakpoints 0 $period [expr {int(ceil($stop / $period))}] [spice::strobe_delay $vdd]]
+set deck [string map [list @ZERO@ [spice::zero_input] @BREAKPOINTS@ $breakpoints @PREAMBLE@ [spice::preamble {integ1 integ2 quantizer jersigma}] \
     @REFERENCES@ [spice::references] @CLOCK@ [spice::clock $vdd] @INSTANCE@ [spice::instance] \
     @LOADS@ [spice::output_loads] @VDD@ $vdd @RELEASE@ $release @RELEASE2@ [expr {$release + 1e-9}] \
     @STOP@ $stop @PROBES@ [join [concat $probes $bits]]] {reset hold bench
@@ -25,12 +26,10 @@ vdd vdd 0 @VDD@
 @CLOCK@
 vrst rst_src 0 pwl(0 @VDD@ @RELEASE@ @VDD@ @RELEASE2@ 0)
 rrst rst_src rst 100
-vinp inp_src 0 0.9
-rinp inp_src vinp 1k
-vinn inn_src 0 0.9
-rinn inn_src vinn 1k
+@ZERO@
 @INSTANCE@
 @LOADS@
+@BREAKPOINTS@
 
 .option klu
 .control
@@ -81,6 +80,7 @@ set codes [measure::sample_codes $table v(dclk) $bits 100e-9 $vdd]
 puts "idd_hold_ua = [format %.2f [expr {$mean * 1e6}]]"
 puts "idd_spread_pct = [format %.3f $spread]"
 puts "v2_release_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v2 $release]}]]"
-puts "v1_first_phi2_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v1 [expr {$first_p2 - 2e-9}]]}]]"
+# v1 as phi1 holds it, 50 ns before the first phi2: ahead of p1e and of the sampling switches' kick at any corner
+puts "v1_first_phi2_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v1 [expr {$first_p2 - 50e-9}]]}]]"
 puts "v2_ring_mv = [format %.3f [expr {1e3 * $ring}]]"
 puts "codes after release: [lrange $codes end-[expr {$after_clocks - 1}] end]"

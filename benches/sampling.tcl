@@ -7,13 +7,12 @@ set half [expr {$vdd / 2.0}]
 set release 12.8e-6
 set levels {0.4 0.6 0.8 1.0 1.2 1.4}
 
-# charge error of one side against the ideal vcm - vin, relative to the sampled signal
 proc residual {table times side source t} {
-    set vin [measure::value_at $times [measure::column $table v($source)] $t]
-    set vcm [measure::value_at $times [measure::column $table v(vcm)] $t]
-    set top [measure::value_at $times [measure::column $table v(xi1.tp$side)] $t]
-    set bottom [measure::value_at $times [measure::column $table v(xi1.bp$side)] $t]
-    return [expr {(($top - $bottom) - ($vcm - $vin)) / ($vin - $vcm)}]
+    measure::sampling_residual \
+        [measure::value_at $times [measure::column $table v(xi1.tp$side)] $t] \
+        [measure::value_at $times [measure::column $table v(xi1.bp$side)] $t] \
+        [measure::value_at $times [measure::column $table v(vcm)] $t] \
+        [measure::value_at $times [measure::column $table v($source)] $t]
 }
 
 proc sampled {table times side t} {
@@ -21,12 +20,6 @@ proc sampled {table times side t} {
         - [measure::value_at $times [measure::column $table v(xi1.bp$side)] $t]}
 }
 
-proc first_after {edges t} {
-    foreach edge $edges {
-        if {$edge > $t} { return $edge }
-    }
-    return {}
-}
 
 set worst 0.0
 set lines {}
@@ -47,7 +40,7 @@ foreach level $levels {
         error "sampling: vinp $level V has [llength $falls] p1e falls after release, expected two"
     }
     set edge [lindex $falls 1]
-    set end [first_after [measure::crossings $times [measure::column $table v(p1)] $half fall] $edge]
+    set end [measure::first_after [measure::crossings $times [measure::column $table v(p1)] $half fall] $edge]
     if {$end eq {} || $end < $edge + 2e-9} {
         error "sampling: vinp $level V has no p1 fall after the p1e edge"
     }

@@ -15,7 +15,7 @@ set runs {
 }
 
 proc deck {name ramp stop} {
-    global vdd probes
+    global vdd probes delay
     if {$ramp > 0} {
         set supply "vdd vdd 0 pwl(0 0 $ramp $vdd)"
         set start "uic"
@@ -26,20 +26,19 @@ proc deck {name ramp stop} {
     return [string map [list @PREAMBLE@ [spice::preamble {integ1 integ2 quantizer jersigma}] \
         @SUPPLY@ $supply @START@ $start @STOP@ $stop @PROBES@ [join $probes] \
         @REFERENCES@ [spice::references] @CLOCK@ [spice::clock $vdd] @INSTANCE@ [spice::instance] \
-        @LOADS@ [spice::output_loads]] {start-up bench
+        @LOADS@ [spice::output_loads] @ZERO@ [spice::zero_input] \
+        @BREAKPOINTS@ [spice::strobe_breakpoints 0 1.5625e-6 [expr {int(ceil($stop / 1.5625e-6))}] $delay]] {start-up bench
 @PREAMBLE@
 
 @SUPPLY@
 @REFERENCES@
 @CLOCK@
 vrst rst 0 0
-vinp inp_src 0 0.9
-rinp inp_src vinp 1k
-vinn inn_src 0 0.9
-rinn inn_src vinn 1k
+@ZERO@
 
 @INSTANCE@
 @LOADS@
+@BREAKPOINTS@
 
 .option klu
 .control
@@ -84,6 +83,7 @@ proc sample {name} {
     return [list $at $series]
 }
 
+set delay [spice::strobe_delay $vdd]
 set worst 0.0
 foreach {name ramp stop} $runs {
     spice::run $name [deck $name $ramp $stop]

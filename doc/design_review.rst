@@ -22,7 +22,8 @@ silently, and medium where a margin or a check was missing.
      - high
      - ota2 crosses over at 2 to 3 MHz in phi2 with a nulling resistor; both amplifiers keep 45 degrees in
        their phi1 and reset networks; the strobe comes at least 100 ns into phi1.
-     - rows ota1_hold_pm and ota2_hold_pm at every corner; ``make review-reset`` (v2 at the strobe).
+     - rows ota1_hold_pm and ota2_hold_pm at every corner; ``make review-reset`` (v2 movement in the
+       20 ns before each strobe), recorded in doc/records/review-reset.txt.
    * - 2
      - rst shorted Cf2 with the clocks running, so in phi2 the margin fell below zero and v2 was random at
        release.
@@ -37,7 +38,9 @@ silently, and medium where a margin or a check was missing.
      - high
      - the summing-node density is referred with the charge gain (Cs1 + Cdac1)/Cs1 = 2, flicker counted once
        in band and white noise folded by 1/OSR.
-     - noise bench; tests noise-2 and noise-3 in tests/measure.test.
+     - noise bench; tests noise-2 and noise-3 in tests/measure.test; ``make review-offset`` (5 mV at the
+       input of ota1 adds 1.02 to 1.03 times 5 mV a clock, where 2 Cs1/Cf1 = 1), recorded in
+       doc/records/review-offset.txt.
    * - 4
      - 35 kohm sampling switches with the 1 kohm source and 1.64 pF at high capacitance leave a 0.17%
        signal-dependent residual and third-order distortion near -71.5 dBc.

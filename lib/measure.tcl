@@ -201,6 +201,48 @@ proc measure::startup_time {times series refs tol t0} {
     return [expr {max(0.0, [lindex $times $first] - $t0)}]
 }
 
+# sampling and margins
+
+# charge error of one sampled side against the ideal vcm - vin, relative to the signal vin - vcm
+proc measure::sampling_residual {top bottom vcm vin} {
+    if {$vin == $vcm} {
+        error "measure: an input at vcm leaves no signal to refer the residual to"
+    }
+    return [expr {(($top - $bottom) - ($vcm - $vin)) / ($vin - $vcm)}]
+}
+
+# the entry of {name margin ...} lists with the least margin
+proc measure::least_margin {entries} {
+    if {[llength $entries] == 0} {
+        error "measure: no devices to compare"
+    }
+    set least {}
+    foreach entry $entries {
+        if {![number [lindex $entry 1]]} {
+            error "measure: margin of [lindex $entry 0] is '[lindex $entry 1]'"
+        }
+        if {$least eq {} || [lindex $entry 1] < [lindex $least 1]} {
+            set least $entry
+        }
+    }
+    return $least
+}
+
+proc measure::first_after {edges t} {
+    foreach edge $edges {
+        if {$edge > $t} { return $edge }
+    }
+    return {}
+}
+
+# mean change from one sample to the next
+proc measure::mean_step {values} {
+    if {[llength $values] < 2} {
+        error "measure: a step needs at least two samples"
+    }
+    return [expr {([lindex $values end] - [lindex $values 0]) / double([llength $values] - 1)}]
+}
+
 # codes
 
 proc measure::sample_codes {table clock bits delay vdd} {

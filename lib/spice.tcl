@@ -71,6 +71,11 @@ proc spice::output_loads {} {
     return [join $lines \n]
 }
 
+# zero differential input at 0.9 V, through the 1 kohm source impedance
+proc spice::zero_input {} {
+    return "vinp inp_src 0 0.9\nrinp inp_src vinp 1k\nvinn inn_src 0 0.9\nrinn inn_src vinn 1k"
+}
+
 proc spice::instance {} {
     return "xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst t0 t1 t2 t3 t4 t5 t6 dclk jersigma"
 }
@@ -78,23 +83,25 @@ proc spice::instance {} {
 # the comparators regenerate within a nanosecond after the strobe, an internal edge that ngspice can step
 # over in one long time step; a noiseless latch then stays at its balance point. A dummy source with corners
 # through each strobe window forces short steps there. The delay from the clock's rising edge to the strobe
-# is measured first on the clock generator alone at this corner.
+# is taken first from three clocks of the whole modulator at this corner, with short steps throughout.
 proc spice::strobe_delay {vdd} {
-    set deck [string map [list @PREAMBLE@ [preamble {}] @VDD@ $vdd @CLOCK@ [clock $vdd]] {strobe delay
+    set deck [string map [list @PREAMBLE@ [preamble {integ1 integ2 quantizer jersigma}] @VDD@ $vdd \
+        @CLOCK@ [clock $vdd] @REFERENCES@ [references] @ZERO@ [zero_input] @INSTANCE@ [instance] \
+        @LOADS@ [output_loads]] {strobe delay
 @PREAMBLE@
 vdd vdd 0 @VDD@
+@REFERENCES@
 @CLOCK@
 vrst rst 0 0
-xbias ib1 ib2 ib3 vdd 0 bias
-xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclk clk rst ib3 p1 p1b p1e p1eb p2 p2b strb rs rsb dclk c1 c1b c2 c2b vdd 0 clockgen
-cstrb strb 0 150f
-cp1 p1 0 300f
+@ZERO@
+@INSTANCE@
+@LOADS@
+.option klu
 .control
-tran 0.1n 4.8u 0 1n
-meas tran tstrb when v(strb)=@HALF@ rise=2
-let strobe_delay = tstrb - 1.5625e-6
+save v(xdut.strb)
+tran 0.1n 4.7u 0 0.5n
+meas tran tstrb when v(xdut.strb)=@HALF@ rise=3
+let strobe_delay = tstrb - 3.125e-6
 print strobe_delay
 .endc
 .end
@@ -109,13 +116,19 @@ print strobe_delay
     return $delay
 }
 
-# a dummy source whose corners fall every 0.1 ns from 0.5 ns before to 3 ns after each strobe
+# a dummy source with a corner every nanosecond from 30 ns before each strobe, so that no long step crosses
+# the strobe's own delay chain, then every 0.1 ns from 2 ns before to 4 ns after it, where the latches decide
 proc spice::strobe_breakpoints {first_rise period count delay} {
     set points {0 0}
+    set level 0
     for {set k 0} {$k < $count} {incr k} {
         set strobe [expr {$first_rise + $k * $period + $delay}]
-        for {set step -5} {$step <= 30} {incr step} {
-            lappend points [format %.5e [expr {$strobe + $step * 1e-10}]] [expr {($step + 5) % 2 ? 1e-3 : 0}]
+        set offsets {}
+        for {set ns -30} {$ns < -2} {incr ns} { lappend offsets [expr {$ns * 1e-9}] }
+        for {set step -20} {$step <= 40} {incr step} { lappend offsets [expr {$step * 1e-10}] }
+        foreach offset $offsets {
+            set level [expr {1e-3 - $level}]
+            lappend points [format %.5e [expr {$strobe + $offset}]] $level
         }
     }
     return "vbreak break 0 pwl([join $points])\nrbreak break 0 1meg"

@@ -10,6 +10,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
+command -v gnuplot >/dev/null || missing+=(gnuplot-nox)
 if ! echo 'package require tcltest; exit 0' | tclsh >/dev/null 2>&1; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib

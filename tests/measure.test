@@ -147,6 +147,47 @@ test startup-4 {a series of the wrong length fails} -body {
     measure::startup_time {1 2 3} [list {1 1}] {1.0} 0.02 0
 } -returnCodes error -match glob -result {*2 samples, the times 3*}
 
+# sampling and margins
+
+test residual-1 {a fully settled sample has no residual} -body {
+    measure::sampling_residual 0.9 1.3 0.9 1.3
+} -result 0.0
+
+test residual-2 {a side 1% short of its input reads +1%, in either polarity} -body {
+    # the top plate at vcm, the bottom plate 4 mV short of a 0.4 V step
+    list [format %.4f [measure::sampling_residual 0.9 1.296 0.9 1.3]] \
+        [format %.4f [measure::sampling_residual 0.9 0.504 0.9 0.5]]
+} -result {0.0100 0.0100}
+
+test residual-3 {an input at vcm fails} -body {
+    measure::sampling_residual 0.9 0.9 0.9 0.9
+} -returnCodes error -match glob -result {*no signal*}
+
+test margin-1 {the least margin is found in either order} -body {
+    list [lindex [measure::least_margin {{a 0.3} {b 0.1} {c 0.2}}] 0] \
+        [lindex [measure::least_margin {{c 0.2} {b 0.1} {a 0.3}}] 0]
+} -result {b b}
+
+test margin-2 {a negative margin wins over a small positive one} -body {
+    lindex [measure::least_margin {{a 0.01} {b -0.05}}] 0
+} -result b
+
+test margin-3 {a garbled margin fails} -body {
+    measure::least_margin {{a 0.3} {b nan}}
+} -returnCodes error -match glob -result {*margin of b*}
+
+test edges-1 {the first edge after a time, or none} -body {
+    list [measure::first_after {1 2 3} 1.5] [measure::first_after {1 2 3} 3]
+} -result {2 {}}
+
+test step-1 {a ramp of 5 mV a sample has a mean step of 5 mV, falling ones negative} -body {
+    list [format %.4f [measure::mean_step {0.0 0.005 0.010 0.015}]] [format %.4f [measure::mean_step {0.01 0.0}]]
+} -result {0.0050 -0.0100}
+
+test step-2 {one sample fails} -body {
+    measure::mean_step {0.1}
+} -returnCodes error -match glob -result {*at least two*}
+
 # codes
 
 test codes-1 {codes are sampled after each rising clock edge} -body {

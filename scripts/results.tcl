@@ -1,0 +1,85 @@
+# writes the results table of README.md and doc/datasheet.md from a signoff run's spec/values.csv
+# usage: tclsh scripts/results.tcl RUN_FOLDER "run description"
+package require csv
+
+lassign $argv folder description
+set values [file join $folder spec values.csv]
+if {![file readable $values]} {
+    error "results: no $values"
+}
+
+# limits of each row from the locked file
+set fh [open signoff/jersigma.limits.toml r]
+set rows {}
+set row {}
+set inside 0
+foreach line [split [read $fh] \n] {
+    if {[string index [string trim $line] 0] eq "\["} {
+        if {$inside && [dict size $row]} { lappend rows $row }
+        set row [dict create]
+        set inside [expr {[string trim $line] eq {[[spec]]}}]
+        continue
+    }
+    if {[regexp {^(name|min|max|unit|stretch)\s*=\s*"?([^"]*)"?\s*$} $line -> key value] && $inside} {
+        dict set row $key $value
+    }
+}
+if {$inside && [dict size $row]} { lappend rows $row }
+close $fh
+
+set fh [open $values r]
+set figures {}
+gets $fh
+while {[gets $fh line] >= 0} {
+    lassign [csv::split $line] name where value unit netlist
+    dict set figures $name $where $value
+    dict set sources $name $netlist
+}
+close $fh
+
+set corners {tt ss_cold ss_hot ff_hot}
+set lines [list "| row | limit | [join $corners { | }] | from |" "|---|---|[string repeat ---| [llength $corners]]---|"]
+foreach row $rows {
+    set name [dict get $row name]
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    if {[dict exists $row min]} {
+        set limit "at least [dict get $row min]$unit"
+    } else {
+        set limit "at most [dict get $row max]$unit"
+    }
+    if {[dict exists $row stretch]} { append limit " (stretch)" }
+    set cells {}
+    foreach corner $corners {
+        set cell {}
+        if {[dict exists $figures $name]} {
+            dict for {where value} [dict get $figures $name] {
+                if {[string match "$corner*" $where]} {
+                    if {![string is double -strict $value]} {
+                        lappend cell $value
+                        continue
+                    }
+                    set missed [expr {([dict exists $row min] && $value < [dict get $row min]) ||
+                        ([dict exists $row max] && $value > [dict get $row max])}]
+                    lappend cell "[format %.4g $value][expr {$missed ? " (missed)" : ""}]"
+                }
+            }
+        }
+        lappend cells [expr {$cell eq {} ? "not run" : [join $cell {, }]}]
+    }
+    set from [expr {[dict exists $sources $name] ? [dict get $sources $name] : "no figure"}]
+    lappend lines "| $name | $limit | [join $cells { | }] | $from |"
+}
+set table [join $lines \n]
+set text "Figures of $description, written by scripts/results.tcl from its spec/values.csv. A corner with\nmore than one figure lists its mismatch samples; \"not run\" marks a row whose part is not built yet or\nwhose bench gave no figure there (see signoff/pending).\n\n$table"
+
+foreach doc {README.md doc/datasheet.md} {
+    set fh [open $doc r]
+    set old [read $fh]
+    close $fh
+    if {![regsub {<!-- results -->.*<!-- /results -->} $old "<!-- results -->\n$text\n<!-- /results -->" new]} {
+        error "results: no results markers in $doc"
+    }
+    set fh [open $doc w]
+    puts -nonewline $fh $new
+    close $fh
+}

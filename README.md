@@ -31,7 +31,10 @@ outside; the bias currents are made inside by a self-biased constant-gm generato
  vrefp, vrefn, vcm ──500──► integ1, integ2, quantizer
 ```
 
-@RESULTS@
+## Results
+
+<!-- results -->
+<!-- /results -->
 
 ## Sign-off
 

@@ -59,7 +59,8 @@ an estimate.
 
 ## Results
 
-@RESULTS@
+<!-- results -->
+<!-- /results -->
 
 ## Changes from the published design
 
