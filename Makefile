@@ -7,7 +7,7 @@ deps:
 	@scripts/deps.sh
 
 sim: deps
-	signoff sim signoff/jersigma.toml loop --corner tt
+	signoff sim signoff/jersigma.toml loop --corner tt --samples 0
 
 unit: deps
 	tclsh tests/all.tcl
@@ -20,7 +20,7 @@ signoff: deps
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
-test: unit signoff pending
+test: unit pending signoff
 
 clean:
 	rm -rf build

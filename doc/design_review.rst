@@ -60,13 +60,15 @@ silently, and medium where a margin or a check was missing.
      - high
      - one whole-circuit loop bench gives the DC error, missing codes and power from one transient; three
        mismatch samples; only needed nodes saved.
-     - ``make review-runtime``, recorded in doc/records/review-runtime.txt with CI's wall time.
+     - ``make review-runtime`` (20 clocks at tt and ss_cold: time points, iterations and CPU seconds on one
+       thread), recorded in doc/records/review-runtime.txt; the wall time of CI is in
+       doc/records/ci-time.txt.
    * - 7
      - the OTA input common mode followed the input common mode, and rst put the input pair at the output
        common mode, where a PMOS pair is cut off at ss_cold.
      - medium
      - the two Cs1 bottom plates are shorted in phi2; rst ties the summing nodes to the top-plate level; the
-       input pairs are NMOS at 0.9 V.
+       input pairs are low-vt NMOS at 0.9 V.
      - ``make review-cm``, recorded in doc/records/review-cm.txt.
    * - 8
      - ota2's +-0.6 V a side is out of reach at 1.62 V.

@@ -1,11 +1,11 @@
-# writes the results table of README.md and doc/datasheet.md from a signoff run's spec/values.csv
-# usage: tclsh scripts/results.tcl RUN_FOLDER "run description"
+# writes the results table of README.md and doc/datasheet.md from the spec/values.csv of signoff runs
+# usage: tclsh scripts/results.tcl "run description" RUN_FOLDER ...
 package require csv
 
-lassign $argv folder description
-set values [file join $folder spec values.csv]
-if {![file readable $values]} {
-    error "results: no $values"
+set description [lindex $argv 0]
+set folders [lrange $argv 1 end]
+if {[llength $folders] == 0} {
+    error "results: no run folders given"
 }
 
 # limits of each row from the locked file
@@ -27,15 +27,21 @@ foreach line [split [read $fh] \n] {
 if {$inside && [dict size $row]} { lappend rows $row }
 close $fh
 
-set fh [open $values r]
 set figures {}
-gets $fh
-while {[gets $fh line] >= 0} {
-    lassign [csv::split $line] name where value unit netlist
-    dict set figures $name $where $value
-    dict set sources $name $netlist
+foreach folder $folders {
+    set values [file join $folder spec values.csv]
+    if {![file readable $values]} {
+        error "results: no $values"
+    }
+    set fh [open $values r]
+    gets $fh
+    while {[gets $fh line] >= 0} {
+        lassign [csv::split $line] name where value unit netlist
+        dict set figures $name $where $value
+        dict set sources $name $netlist
+    }
+    close $fh
 }
-close $fh
 
 set corners {tt ss_cold ss_hot ff_hot}
 set lines [list "| row | limit | [join $corners { | }] | from |" "|---|---|[string repeat ---| [llength $corners]]---|"]
@@ -70,7 +76,7 @@ foreach row $rows {
     lappend lines "| $name | $limit | [join $cells { | }] | $from |"
 }
 set table [join $lines \n]
-set text "Figures of $description, written by scripts/results.tcl from its spec/values.csv. A corner with\nmore than one figure lists its mismatch samples; \"not run\" marks a row whose part is not built yet or\nwhose bench gave no figure there (see signoff/pending).\n\n$table"
+set text "Figures of $description, written by scripts/results.tcl from their spec/values.csv. A corner with\nmore than one figure lists its mismatch samples; \"not run\" marks a row whose part is not built yet or\nwhose bench gave no figure there (see signoff/pending).\n\n$table"
 
 foreach doc {README.md doc/datasheet.md} {
     set fh [open $doc r]

@@ -38,36 +38,61 @@ outside; the bias currents are made inside by a self-biased constant-gm generato
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: it judges every row of the specification at every corner, from
+`signoff` is a tool that the project needs: it judges every row of the specification at every corner from
 the project's own benches. Only a last line of `SIGNOFF PASS` is signed off. Until then the run ends
 `SIGNOFF OPEN`, and every row or part that is not met or not built yet stands in `signoff/pending` with its
-reason. CI prints that list.
+reason. CI prints that list before the run.
 
-The locked limits are a copy of the specification's lock in `signoff/jersigma.limits.toml`, and
-`signoff/jersigma.toml` holds the implementation: cells, benches and settings.
+`signoff/jersigma.limits.toml` is the project's copy of the locked limits, and `signoff/jersigma.toml`
+holds the implementation: cells, benches and settings. The corners are tt (1.80 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at
+ss and low at ff.
+
+## Benches
+
+| bench | kind | figures |
+|---|---|---|
+| ota1_ac, ota2_ac | ngspice deck | DC gain, phase margin in the phi2 network, common-mode loop margin, hold and reset margin |
+| integ1_step | deck and Tcl post script | settling of a 0.25 V step to 0.1%, hold droop over phi1 |
+| noise | Tcl command bench at 85 C | kT/C from the netlist's capacitors, summing-node .noise in phi2 referred with the charge gain 2; an estimate |
+| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes |
+| startup | Tcl command bench | settling of bias and both output common modes after a fast and a slow supply ramp, against the running state |
+
+The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift) and the block benches of the
+designers (quantizer_check, clockgen_check, bias_check) are in the same configuration, and no row reads
+them. Every whole-modulator bench forces short time steps through each comparator decision with a dummy
+source (see doc/notes/comparator-latch-stepped-over.md), because a noiseless latch that ngspice steps over
+stays at its balance point.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine (they install tcl, tcllib and ngspice where missing):
+Two commands do all the set-up on a fresh machine; they install tcl, tcllib and ngspice where missing.
 
 | command | what it does |
 |---|---|
-| `make sim` | the loop bench at tt: the whole modulator on transistors, printing its figures |
-| `make test` | what CI runs: the measurement tests, `signoff run` on each configuration in signoff/, and the pending list |
+| `make sim` | the loop bench at tt: the whole modulator on transistors, printing its figures (about 20 minutes on one core) |
+| `make test` | what CI runs: the measurement tests, the pending list, and `signoff run` on each configuration in signoff/ |
 
-`make review` reruns the design-review cases and rewrites their records in doc/records/.
+| target | record |
+|---|---|
+| `make review` | all of the design-review runs below |
+| `make review-reset`, `review-sampling`, `review-cm`, `review-ota2-swing`, `review-offset`, `review-runtime` | doc/records/NAME.txt |
+| `make fault-swapped-tap-pair` | tests/faults/swapped_tap_pair.patch applied to a copy, loop bench at tt, in doc/records/ |
+| `make plots` | the datasheet's curves in doc/plots/ |
 
 ## Contents
 
 | folder | content |
 |---|---|
 | spice/ | one block a file, hand-written SPICE |
-| benches/ | ngspice decks and the Tcl command benches and post scripts |
+| benches/ | ngspice decks, the Tcl command benches and post scripts |
 | lib/ | the Tcl measurement procedures and the ngspice runner of the command benches |
-| tests/ | tests of the measurement code, their cases, and the planted faults |
+| tests/ | tests of the measurement code (tests/all.tcl), their cases, and the planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, datasheet, design notes and recorded runs |
+| doc/ | datasheet, design review, design notes, recorded runs and plots |
+| scripts/ | set-up, records, plots and the results table |
 
-The reference thesis, "Improved SNR Formula and Design Model for Second-Order Single-Loop Multi-Bit
-Sigma-Delta Modulators" (in Traditional Chinese), is cited by title and section and is not part of the
-project.
+The design review of the plan is kept in doc/design_review.rst, and each design failure met on the way
+has a note in doc/notes/. The reference thesis, "Improved SNR Formula and Design Model for Second-Order
+Single-Loop Multi-Bit Sigma-Delta Modulators" (in Traditional Chinese), is cited by title and section and
+is not part of the project.

@@ -55,12 +55,47 @@ summing node from .noise in phi2, referred to the input with the charge gain (Cs
 once in band and with its wide-band part folded by 1/OSR. ngspice has no periodic noise analysis, so this is
 an estimate.
 
-@NOISE@
+| corner, at 85 C | Cs1 | kT/C | OTA, in band once | OTA, folded | total |
+|---|---|---|---|---|---|
+| tt | 1.44 pF | 14.6 uV | 23.3 uV | 37.6 uV | 46.6 uV |
+| ss (cap high) | 1.64 pF | 13.7 uV | 23.5 uV | 36.9 uV | 45.9 uV |
+| ff (cap low) | 1.26 pF | 15.7 uV | 23.0 uV | 39.7 uV | 48.5 uV |
+
+These come from the noise bench (`signoff sim signoff/jersigma.toml noise --at temp=85`) on the schematic,
+2026-12-23. The in-band part is mostly flicker noise (its corner is near 5 kHz) and the folded part is the
+white floor of about 38 nV/sqrt(Hz) at the summing node, folded from the 6 MHz closed-loop bandwidth.
+The limit is 120 uVrms, with the kT/C part at most 60 uVrms. Quantization noise is not included; the ideal
+loop gives 93 dB SQNR at -3 dBFS.
+
+![summing-node noise density](plots/noise-density.png)
 
 ## Results
 
+![integ1 steps after reset](plots/integ1-step.png)
+
 <!-- results -->
 <!-- /results -->
+
+## Blocks
+
+Schematic figures from `signoff sim` runs of each bench at each corner, 2026-12-23.
+
+| block | figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| ota1 | DC gain | 73.6 dB | 73.0 dB | 73.5 dB | 73.1 dB |
+| ota1 | loop unity gain in phi2 | 5.5 MHz | 7.1 MHz | 4.6 MHz | 4.9 MHz |
+| ota1 | supply current, with its 1 uA reference | 18.0 uA | 19.5 uA | 18.2 uA | 17.0 uA |
+| ota2 | DC gain | 70.5 dB | 69.4 dB | 69.9 dB | 70.5 dB |
+| ota2 | loop unity gain in phi2 | 2.3 MHz | 2.4 MHz | 1.8 MHz | 2.3 MHz |
+| ota2 | supply current | 5.2 uA | 5.2 uA | 5.2 uA | 5.1 uA |
+| integ1 | 0.25 V step to 0.1% | 281 ns | 411 ns | 335 ns | 186 ns |
+| integ1 | hold droop through phi1 on that step | 162 uV | 102 uV | 187 uV | 160 uV |
+
+The clock generator gives a non-overlap of 16.3 ns at tt, 25.6 ns at ss_cold and 12.2 ns at ff_hot, p1e
+falls 4.2 to 9.2 ns ahead of p1, and the strobe rises 202 ns (ff_hot) to 494 ns (ss_cold) after p1, from
+the clockgen_check bench. The bias generator gives 1.10 uA at tt, 0.76 uA at ss_cold and 1.55 uA at ff_hot
+on each output. The comparators decide within 2 ns, and their offset is about 20 mV (one sigma, ten
+fixed-seed copies at tt), above the 20 mV at three sigma that the plan aimed for.
 
 ## Changes from the published design
 

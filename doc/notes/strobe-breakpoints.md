@@ -1,0 +1,11 @@
+# Strobe delay stepped over in the loop bench
+
+After the first breakpoint fix some strobes still appeared 20 ns early, each after a 20 ns time step. The
+strobe comes from a capacitor ramp and a slow first inverter, and a step that long crosses the whole delay
+chain, so its switching time is only known to within the step. The decision then fell outside the window of
+short steps.
+
+The bench now takes the strobe delay from three clocks of the whole modulator run with short steps, and
+its dummy source has a corner every nanosecond for 30 ns before each strobe and every 0.1 ns from 2 ns
+before to 4 ns after it. Every strobe of a 20-clock run at tt then lies within 1.5 ns of 323 ns and is
+crossed in steps below 0.05 ns.
