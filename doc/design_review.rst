@@ -22,16 +22,19 @@ silently, and medium where a margin or a check was missing.
      - high
      - ota2 crosses over at 2 to 3 MHz in phi2 with a nulling resistor; both amplifiers keep 45 degrees in
        their phi1 and reset networks; the strobe comes at least 100 ns into phi1.
-     - rows ota1_hold_pm and ota2_hold_pm at every corner; ``make review-reset`` (v2 movement in the
-       20 ns before each strobe), recorded in doc/records/review-reset.txt.
+     - rows ota1_hold_pm and ota2_hold_pm at every corner (at least 62.7 degrees in the schematic runs);
+       ``make review-reset`` prints the largest v2 movement in the 20 ns before a strobe: 0.5 mV at
+       ss_cold and 1.7 mV at ff_hot, so the 1 mV aim is missed at ff_hot, by the strobe's earlier timing
+       there (202 ns into phi1); recorded in doc/records/review-reset.txt.
    * - 2
      - rst shorted Cf2 with the clocks running, so in phi2 the margin fell below zero and v2 was random at
        release.
      - medium
      - the clock generator holds phi1 while rst is high; rst also ties the summing nodes to the top-plate
        level; the reset network is part of the hold margin rows.
-     - rows ota1_hold_pm and ota2_hold_pm; ``make review-reset`` at ff_hot and ss_cold, recorded in
-       doc/records/review-reset.txt.
+     - rows ota1_hold_pm and ota2_hold_pm; ``make review-reset`` at ff_hot and ss_cold: the supply current
+       is flat to 0.16% clock by clock over the last ten clocks of the hold, v2 is zero at release and v1
+       zero before the first phi2; recorded in doc/records/review-reset.txt.
    * - 3
      - OTA noise was referred to the input with the continuous-time gain and integrated over the signal band
        only, reading thermal noise about 7 dB low and flicker noise 6 dB high.
@@ -46,15 +49,20 @@ silently, and medium where a margin or a check was missing.
        signal-dependent residual and third-order distortion near -71.5 dBc.
      - medium
      - integ1 sampling switches are at most 8 kohm over the signal range at ss_cold.
-     - ``make review-sampling``, recorded in doc/records/review-sampling.txt.
+     - ``make review-sampling`` at ss_cold with capacitors high, input 0.4 to 1.4 V: the worst residual
+       1 ns before p1e falls is 0.000012%, against the 0.01% aim; recorded in
+       doc/records/review-sampling.txt.
    * - 5
      - the DC mean-code test cannot fail for most dynamic faults (a stuck thermometer bit gives 0.000% FS),
        and no main-function row stood at the typical corner alone.
      - high
      - the loop bench adds 128 clocks of a -3 dBFS sine and a row requires all eight codes at every corner;
        the DC test with three mismatch samples is the typical-corner row.
-     - rows loop_codes and loop_dc_mismatch; tests/faults/swapped_tap_pair.patch, recorded in
-       doc/records/fault-swapped-tap-pair.txt.
+     - rows loop_codes (no code missing at any corner) and loop_dc_mismatch (three samples at tt, at most
+       0.21% FS); ``make fault-swapped-tap-pair`` applies tests/faults/swapped_tap_pair.patch to a copy and
+       runs the loop bench at tt, recorded in doc/records/fault-swapped-tap-pair.txt. The row did not
+       catch it: with comparator 5 at -0.457 V it shares its threshold with comparator 1, their offsets
+       differ, and code 2 still occurred once in the sine. This case stays open in signoff/pending.
    * - 6
      - the CI schedule did not close with 13 to 14 whole-circuit transients.
      - high
@@ -69,12 +77,15 @@ silently, and medium where a margin or a check was missing.
      - medium
      - the two Cs1 bottom plates are shorted in phi2; rst ties the summing nodes to the top-plate level; the
        input pairs are low-vt NMOS at 0.9 V.
-     - ``make review-cm``, recorded in doc/records/review-cm.txt.
+     - ``make review-cm`` at ss_cold: the summing-node common mode ends phi2 within 4.2 mV of 0.9 V for
+       input common modes of 0.8 and 1.0 V, v1 is zero after a reset pulse, and every ota1 device keeps
+       at least 255 mV of Vds - Vdsat; recorded in doc/records/review-cm.txt.
    * - 8
      - ota2's +-0.6 V a side is out of reach at 1.62 V.
      - medium
      - +-0.45 V a side at 1.62 V; the model will clip v2 there.
-     - ``make review-ota2-swing``, recorded in doc/records/review-ota2-swing.txt.
+     - ``make review-ota2-swing``: at ss_cold every ota2 device keeps 100 mV above Vdsat from 0.376 to
+       1.433 V a side, against the 0.45 to 1.35 V needed; recorded in doc/records/review-ota2-swing.txt.
    * - 9
      - a configuration of kind models runs no DRC or LVS, so the drawn integrator and the planted layout
        fault would go unchecked.

@@ -23,6 +23,9 @@ foreach line [split [read $fh] \n] {
     if {[regexp {^(name|min|max|unit|stretch)\s*=\s*"?([^"]*)"?\s*$} $line -> key value] && $inside} {
         dict set row $key $value
     }
+    if {[regexp {^corners\s*=\s*\[(.*)\]} $line -> list] && $inside} {
+        dict set row corners [string map {\" "" , " "} $list]
+    }
 }
 if {$inside && [dict size $row]} { lappend rows $row }
 close $fh
@@ -56,6 +59,10 @@ foreach row $rows {
     if {[dict exists $row stretch]} { append limit " (stretch)" }
     set cells {}
     foreach corner $corners {
+        if {[dict exists $row corners] && $corner ni [dict get $row corners]} {
+            lappend cells "-"
+            continue
+        }
         set cell {}
         if {[dict exists $figures $name]} {
             dict for {where value} [dict get $figures $name] {
@@ -76,7 +83,7 @@ foreach row $rows {
     lappend lines "| $name | $limit | [join $cells { | }] | $from |"
 }
 set table [join $lines \n]
-set text "Figures of $description, written by scripts/results.tcl from their spec/values.csv. A corner with\nmore than one figure lists its mismatch samples; \"not run\" marks a row whose part is not built yet or\nwhose bench gave no figure there (see signoff/pending).\n\n$table"
+set text "Figures of $description,\nwritten by scripts/results.tcl from their spec/values.csv. A corner with more than one figure lists its\nmismatch samples, \"-\" marks a corner that the row does not name, and \"not run\" a row whose part is not\nbuilt yet (see signoff/pending).\n\n$table"
 
 foreach doc {README.md doc/datasheet.md} {
     set fh [open $doc r]

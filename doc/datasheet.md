@@ -74,6 +74,37 @@ loop gives 93 dB SQNR at -3 dBFS.
 ![integ1 steps after reset](plots/integ1-step.png)
 
 <!-- results -->
+Figures of the CI run of 2026-12-23 (make test in a clean clone, signoff run, schematic netlists),
+written by scripts/results.tcl from their spec/values.csv. A corner with more than one figure lists its
+mismatch samples, "-" marks a corner that the row does not name, and "not run" a row whose part is not
+built yet (see signoff/pending).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | from |
+|---|---|---|---|---|---|---|
+| model_sndr | at least 68 dB | not run | not run | not run | not run | no figure |
+| model_sndr_stretch | at least 74 dB (stretch) | not run | not run | not run | not run | no figure |
+| agreement | at most 1 % FS | not run | not run | not run | not run | no figure |
+| ota1_gain | at least 60 dB | 73.65 | 72.96 | 73.49 | 73.12 | schematic |
+| integ1_settling | at most 700 ns | 280.5 | 411.4 | 334.9 | 185.7 | schematic |
+| ota1_pm | at least 55 deg | 76.83 | 96.89 | 81.57 | 67.16 | schematic |
+| ota2_pm | at least 55 deg | 81.45 | 92 | 84.73 | 76.27 | schematic |
+| ota1_cm_pm | at least 45 deg | 65.49 | 76.08 | 69.26 | 58.77 | schematic |
+| ota2_cm_pm | at least 45 deg | 69.01 | 76.46 | 72.08 | 63.47 | schematic |
+| ota1_hold_pm | at least 45 deg | 82.94 | 87.08 | 90.36 | 76.88 | schematic |
+| ota2_hold_pm | at least 45 deg | 72.9 | 80.43 | 77.69 | 62.7 | schematic |
+| startup | at most 20 us | 9.18 | 10.76 | 9.18 | 9.17 | schematic |
+| noise | at most 120 uVrms | 46.62 | 45.9 | 45.9 | 48.53 | schematic |
+| noise_ktc | at most 60 uVrms | 14.64 | 13.73 | 13.73 | 15.66 | schematic |
+| loop_dc | at most 2 % FS | 0.1429 | 0.0714 | -1.571 | 0.1429 | schematic |
+| loop_dc_mismatch | at most 2 % FS | 0.2143, 0.1429, 0 | - | - | - | schematic |
+| loop_codes | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| power | at most 130 uW | 63 | - | - | - | schematic |
+| power_stretch | at most 80 uW (stretch) | 63 | - | - | - | schematic |
+| decimator | at most 0 | not run | - | - | - | no figure |
+| decimator_reset | at most 0 | not run | - | - | - | no figure |
+| flow_route | at most 0 | not run | - | - | - | no figure |
+| flow_slack_slow | at least 0 ns | not run | - | - | - | no figure |
+| flow_slack_fast | at least 0 ns | not run | - | - | - | no figure |
 <!-- /results -->
 
 ## Blocks
@@ -93,7 +124,7 @@ Schematic figures from `signoff sim` runs of each bench at each corner, 2026-12-
 
 The clock generator gives a non-overlap of 16.3 ns at tt, 25.6 ns at ss_cold and 12.2 ns at ff_hot, p1e
 falls 4.2 to 9.2 ns ahead of p1, and the strobe rises 202 ns (ff_hot) to 494 ns (ss_cold) after p1, from
-the clockgen_check bench. The bias generator gives 1.10 uA at tt, 0.76 uA at ss_cold and 1.55 uA at ff_hot
+the clockgen_check bench (schematic, 2026-12-23). The bias generator gives 1.10 uA at tt, 0.76 uA at ss_cold and 1.55 uA at ff_hot
 on each output. The comparators decide within 2 ns, and their offset is about 20 mV (one sigma, ten
 fixed-seed copies at tt), above the 20 mV at three sigma that the plan aimed for.
 
