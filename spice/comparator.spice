@@ -17,7 +17,7 @@ xrefp dr rp taila vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xrefn dl rn tailb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsigp
 xsign dr vn tailb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsigp
 
-* dummies, on in reset and off while the strobe is high, give back to each input the channel charge
+* dummies, on while the strobe is low and off while it is high, give back to each input the channel charge
 * that its input device takes when the tail falls, so v2 holds its value while the latch decides
 xdsigp clkd vp clkd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsigp, so the charges match once dl and dr fall
 xdrefp clkd rp clkd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdsigp

@@ -7,5 +7,5 @@ short steps.
 
 The bench now takes the strobe delay from three clocks of the whole modulator run with short steps, and
 its dummy source has a corner every nanosecond for 30 ns before each strobe and every 0.1 ns from 2 ns
-before to 4 ns after it. Every strobe of a 20-clock run at tt then lies within 1.5 ns of 323 ns and is
+before to 4 ns after it. Every strobe of a 20-clock run of the loop bench at tt (schematic) then lies within 1.5 ns of 323 ns and is
 crossed in steps below 0.05 ns.
