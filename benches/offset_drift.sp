@@ -46,7 +46,7 @@ xi2 v1p v1n v2p v2n vcm vrefp vrefn ib2 p1 p1b p1e p1eb p2 p2b c1 c1b c2 c2b rs 
 + selp0 selpb0 seln0 selnb0 selp1 selpb1 seln1 selnb1 selp2 selpb2 seln2 selnb2 selp3 selpb3 seln3 selnb3
 + selp4 selpb4 seln4 selnb4 selp5 selpb5 seln5 selnb5 selp6 selpb6 seln6 selnb6 vdd 0 integ2
 
-.option reltol=1e-4
+.option reltol=1e-4 method=gear
 .control
 set num_threads=1
 save v(p2) v(v1p) v(v1n)

@@ -5,43 +5,19 @@ source [file join $here .. lib measure.tcl]
 source [file join $here .. lib spice.tcl]
 
 set vdd [spice::env SIGNOFF_VDD]
-set period 1.5625e-6
+set period $spice::period
 set hold_clocks 24
 set judged_clocks 10
 set after_clocks 6
-set release [expr {($hold_clocks + 0.25) * $period}]
+set release [spice::release $hold_clocks]
 set stop [expr {$release + ($after_clocks + 0.5) * $period}]
 set probes {v(dclk) v(xdut.strb) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)}
 set bits {v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)}
 
-set breakpoints [spice::strobe_breakpoints 0 $period [expr {int(ceil($stop / $period))}] [spice::strobe_delay $vdd]]
-set deck [string map [list @ZERO@ [spice::zero_input] @BREAKPOINTS@ $breakpoints @PREAMBLE@ [spice::preamble {integ1 integ2 quantizer jersigma}] \
-    @REFERENCES@ [spice::references] @CLOCK@ [spice::clock $vdd] @INSTANCE@ [spice::instance] \
-    @LOADS@ [spice::output_loads] @VDD@ $vdd @RELEASE@ $release @RELEASE2@ [expr {$release + 1e-9}] \
-    @STOP@ $stop @PROBES@ [join [concat $probes $bits]]] {reset hold bench
-@PREAMBLE@
-
-vdd vdd 0 @VDD@
-@REFERENCES@
-@CLOCK@
-vrst rst_src 0 pwl(0 @VDD@ @RELEASE@ @VDD@ @RELEASE2@ 0)
-rrst rst_src rst 100
-@ZERO@
-@INSTANCE@
-@LOADS@
-@BREAKPOINTS@
-
-.option klu
-.control
-save @PROBES@
-tran 1n @STOP@ 0 5n
-set wr_singlescale
-set wr_vecnames
-wrdata hold.txt @PROBES@
-.endc
-.end
-}]
-spice::run reset_hold $deck
+set body [join [list "vdd vdd 0 $vdd" [spice::reset $vdd $release] [spice::zero_input]] \n]
+set control [join [list "save [join [concat $probes $bits]]" "tran 1n $stop 0 5n" \
+    "set wr_singlescale" "set wr_vecnames" "wrdata hold.txt [join [concat $probes $bits]]"] \n]
+spice::run reset_hold [spice::modulator "reset hold bench" $vdd $stop $body $control]
 
 set table [measure::read_table [file join [spice::env SIGNOFF_DIR] hold.txt]]
 set times [measure::column $table time]

@@ -15,7 +15,7 @@ set runs {
 }
 
 proc deck {name ramp stop} {
-    global vdd probes delay
+    global vdd probes
     if {$ramp > 0} {
         set supply "vdd vdd 0 pwl(0 0 $ramp $vdd)"
         set start "uic"
@@ -23,33 +23,10 @@ proc deck {name ramp stop} {
         set supply "vdd vdd 0 $vdd"
         set start ""
     }
-    return [string map [list @PREAMBLE@ [spice::preamble {integ1 integ2 quantizer jersigma}] \
-        @SUPPLY@ $supply @START@ $start @STOP@ $stop @PROBES@ [join $probes] \
-        @REFERENCES@ [spice::references] @CLOCK@ [spice::clock $vdd] @INSTANCE@ [spice::instance] \
-        @LOADS@ [spice::output_loads] @ZERO@ [spice::zero_input] \
-        @BREAKPOINTS@ [spice::strobe_breakpoints 0 1.5625e-6 [expr {int(ceil($stop / 1.5625e-6))}] $delay]] {start-up bench
-@PREAMBLE@
-
-@SUPPLY@
-@REFERENCES@
-@CLOCK@
-vrst rst 0 0
-@ZERO@
-
-@INSTANCE@
-@LOADS@
-@BREAKPOINTS@
-
-.option klu
-.control
-save v(dclk) @PROBES@
-tran 2n @STOP@ 0 10n @START@
-set wr_singlescale
-set wr_vecnames
-wrdata samples.txt v(dclk) @PROBES@
-.endc
-.end
-}]
+    set body [join [list $supply "vrst rst 0 0" [spice::zero_input]] \n]
+    set control [join [list "save v(dclk) [join $probes]" "tran 2n $stop 0 10n $start" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata samples.txt v(dclk) [join $probes]"] \n]
+    return [spice::modulator "start-up bench" $vdd $stop $body $control]
 }
 
 # bias voltage and both output common modes, each averaged over one clock from a dclk rise to the next,
@@ -83,7 +60,6 @@ proc sample {name} {
     return [list $at $series]
 }
 
-set delay [spice::strobe_delay $vdd]
 set worst 0.0
 foreach {name ramp stop} $runs {
     spice::run $name [deck $name $ramp $stop]

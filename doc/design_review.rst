@@ -23,8 +23,8 @@ silently, and medium where a margin or a check was missing.
      - ota2 crosses over at 2 to 3 MHz in phi2 with a nulling resistor; both amplifiers keep 45 degrees in
        their phi1 and reset networks; the strobe comes at least 100 ns into phi1.
      - rows ota1_hold_pm and ota2_hold_pm at every corner (at least 62.7 degrees in the schematic runs);
-       ``make review-reset`` prints the largest v2 movement in the 20 ns before a strobe: 0.5 mV at
-       ss_cold and 1.7 mV at ff_hot, so the 1 mV aim is missed at ff_hot, by the strobe's earlier timing
+       ``make review-reset`` prints the largest v2 movement in the 20 ns before a strobe: 0.47 mV at
+       ss_cold and 1.48 mV at ff_hot, so the 1 mV aim is missed at ff_hot, by the strobe's earlier timing
        there (202 ns into phi1); recorded in doc/records/review-reset.txt.
    * - 2
      - rst shorted Cf2 with the clocks running, so in phi2 the margin fell below zero and v2 was random at
@@ -33,7 +33,7 @@ silently, and medium where a margin or a check was missing.
      - the clock generator holds phi1 while rst is high; rst also ties the summing nodes to the top-plate
        level; the reset network is part of the hold margin rows.
      - rows ota1_hold_pm and ota2_hold_pm; ``make review-reset`` at ff_hot and ss_cold: the supply current
-       is flat to 0.16% clock by clock over the last ten clocks of the hold, v2 is zero at release and v1
+       is flat to 0.13% clock by clock over the last ten clocks of the hold, v2 is zero at release and v1
        zero before the first phi2; recorded in doc/records/review-reset.txt.
    * - 3
      - OTA noise was referred to the input with the continuous-time gain and integrated over the signal band
@@ -42,7 +42,7 @@ silently, and medium where a margin or a check was missing.
      - the summing-node density is referred with the charge gain (Cs1 + Cdac1)/Cs1 = 2, flicker counted once
        in band and white noise folded by 1/OSR.
      - noise bench; tests noise-2 and noise-3 in tests/measure.test; ``make review-offset`` (5 mV at the
-       input of ota1 adds 1.02 to 1.03 times 5 mV a clock, where 2 Cs1/Cf1 = 1), recorded in
+       input of ota1 adds 1.019 to 1.032 times 5 mV a clock, where 2 Cs1/Cf1 = 1), recorded in
        doc/records/review-offset.txt.
    * - 4
      - 35 kohm sampling switches with the 1 kohm source and 1.64 pF at high capacitance leave a 0.17%
@@ -112,3 +112,73 @@ silently, and medium where a margin or a check was missing.
        current; the circuit starts discharged with rst low and the clock running, under a 1 us and a 40 us
        supply ramp; a circuit that ends away from the running state fails the bench.
      - startup bench; tests startup-1 to startup-3 in tests/measure.test.
+   * - 13
+     - at ss_hot with the +0.25 FS input the loop bench read -1.57% FS in one run and -3.43% FS in another run
+       of the same transient: thermometer bits changed between the strobe and phi2, the DAC fed back codes
+       that no comparator had decided, and both integrators saturated; the model could not have agreed
+       with such a run within 1% FS.
+     - high
+     - the cause was the simulator, whose default trtol of 7 accepted long steps that carried settled
+       latches over to their other state (doc/notes/latch-slips-long-steps.md); every whole-modulator bench
+       now runs with gear and trtol = 1 from lib/spice.tcl, and the loop bench counts the clocks whose
+       thermometer in phi2 differs from the decision read 30 ns after the strobe.
+     - the project's row loop_slips at every corner; tests slips-1 to slips-5 in tests/measure.test;
+       ``make -j2 review-saved-nodes`` runs the loop bench at ss_hot twice, with six more saved nodes in
+       the second run: both read +0.0714% FS, no slip and 56.24 uW, recorded in
+       doc/records/review-saved-nodes-fewer.txt and review-saved-nodes-more.txt.
+   * - 14
+     - planted faults rerun their row at every corner, so a circuit fault aimed at the loop bench would take
+       CI past an hour.
+     - medium
+     - no fault reruns the loop bench; the swapped tap pair stays a make target.
+     - the wall time of CI is in doc/records/ci-time.txt; no fault entry exists yet (each one waits for its
+       part, listed in signoff/pending), so CI time with every fault planted is not measured yet.
+   * - 15
+     - the seed-1 draw of the DAC units would follow the netlist's order, so an extracted or renumbered
+       netlist draws again, and a charge measured with mismatch on and multiplied by a draw counts the
+       mismatch twice.
+     - medium
+     - the model will take the bit charges with mismatch off and draw each unit's error from its own seed-1
+       generator, keyed by the unit's name and scaled by the kit's sigma for its area.
+     - not built yet: listed in signoff/pending under model and dac1_extracted_charge.
+   * - 16
+     - layout keys alone leave the command benches on the schematic integ1, which once drawn has lost its
+       wire loads, and the noise bench reads Cs1 and Cdac1 from the schematic file.
+     - medium
+     - integ1 is listed with its layout in every command bench that uses it, and those benches read their
+       capacitors from the netlist that signoff gives them and fail if integ1 is not the extracted one.
+     - not built yet: listed in signoff/pending under layout.
+   * - 17
+     - the loop bench released rst 2.25 clocks after the start while start-up takes 9 to 11 us, so the
+       common modes were still falling during the first clocks of conversion; at ss_hot the release at
+       0.25 clock also fell within a few ns of the first strobe.
+     - medium
+     - every whole-modulator bench holds rst for 13 clocks (20.3 us, past the start-up limit) and releases
+       it 0.1 clock into phi1, ahead of the strobe at every corner.
+     - loop and overload benches; row startup (9.18 us at tt in a ``signoff sim`` run of the start-up bench).
+   * - 18
+     - with trapezoidal integration and 20 ns steps the references behind their 500 ohm ring from step to
+       step through phi2, by about 3.7 mV on vrefp, which no circuit does.
+     - medium
+     - gear in every whole-circuit and integrator transient: lib/spice.tcl for the whole-modulator benches,
+       and the integ1_step, offset_drift, cm_check and sampling decks.
+     - a 24-clock run of the whole modulator at tt on the schematic, made once for this row with a deck of
+       the loop bench's form, at the default trtol: with trapezoidal integration vrefp turned direction on
+       468 of the 479 time steps in phi2 after 20 us, by up to 8.9 mV, and with gear on 9 of 630, by up to
+       1.0 mV; with trtol = 1 neither turned by more than 0.12 mV.
+   * - 19
+     - no bench showed that the loop recovers once both integrators saturate.
+     - medium
+     - the overload bench drives 1.25 FS for 16 clocks, then +0.25 FS, and takes the mean code over 64 clocks
+       from the 16th clock after the step back.
+     - the project's row overload_recovery at every corner. In ``signoff sim`` runs of the
+       overload bench on the schematic, v2 reached 1.54 to 2.01 V while overloaded, the codes returned
+       from 7 within 9 to 11 clocks of the step back, and the error was 0 to 0.22% FS.
+   * - 20
+     - a 2048-clock -3 dBFS sine at 937.5 Hz on the schematic at tt gave 66.6 dB SNDR over 0 to 5 kHz with
+       gear, against 90.0 dB for the ideal loop on the same record, with the error in a few episodes.
+     - high
+     - the episodes were the slips of row 13; the spectrum is taken again; the model with its noise off must
+       later give the transistor figure within 3 dB.
+     - ``make review-spectrum``: @SPECTRUM@; the comparison with the model waits for the model, listed in
+       signoff/pending as spectrum_model.

@@ -245,6 +245,23 @@ proc measure::mean_step {values} {
 
 # codes
 
+# thermometer bits at one time, each of which must be at a logic level
+proc measure::thermometer_at {table bits t vdd} {
+    set times [column $table time]
+    set levels {}
+    foreach bit $bits {
+        set v [value_at $times [column $table $bit] $t]
+        if {$v > 0.8 * $vdd} {
+            lappend levels 1
+        } elseif {$v < 0.2 * $vdd} {
+            lappend levels 0
+        } else {
+            error "measure: $bit at [format %.4g $v] V is no logic level at [format %.6g $t] s"
+        }
+    }
+    return $levels
+}
+
 proc measure::sample_codes {table clock bits delay vdd} {
     set times [column $table time]
     set edges [crossings $times [column $table $clock] [expr {$vdd / 2.0}] rise]
@@ -255,18 +272,34 @@ proc measure::sample_codes {table clock bits delay vdd} {
     foreach edge $edges {
         set t [expr {$edge + $delay}]
         if {$t > [lindex $times end]} break
-        set code 0
-        foreach bit $bits {
-            set v [value_at $times [column $table $bit] $t]
-            if {$v > 0.8 * $vdd} {
-                incr code
-            } elseif {$v >= 0.2 * $vdd} {
-                error "measure: $bit at [format %.4g $v] V is no logic level at [format %.6g $t] s"
-            }
-        }
-        lappend codes $code
+        lappend codes [tcl::mathop::+ {*}[thermometer_at $table $bits $t $vdd]]
     }
     return $codes
+}
+
+# times of the strobes whose decision, read decided after the strobe rises, is not the thermometer that
+# the next clock edge presents, read fed after that edge
+proc measure::slips {table strobe clock bits decided fed vdd} {
+    set times [column $table time]
+    set strobes [crossings $times [column $table $strobe] [expr {$vdd / 2.0}] rise]
+    set edges [crossings $times [column $table $clock] [expr {$vdd / 2.0}] rise]
+    if {[llength $strobes] == 0} {
+        error "measure: no rising edge on $strobe"
+    }
+    set slips {}
+    set compared 0
+    foreach t $strobes {
+        set edge [first_after $edges [expr {$t + $decided}]]
+        if {$edge eq {} || $edge + $fed > [lindex $times end]} break
+        if {[thermometer_at $table $bits [expr {$t + $decided}] $vdd] ne [thermometer_at $table $bits [expr {$edge + $fed}] $vdd]} {
+            lappend slips $t
+        }
+        incr compared
+    }
+    if {$compared == 0} {
+        error "measure: no strobe is followed by a clock edge"
+    }
+    return $slips
 }
 
 proc measure::code_volts {code} {
@@ -369,4 +402,117 @@ proc measure::ktc_v2 {temp_c cs cdac osr} {
     }
     set kt [expr {$boltzmann * ($temp_c + 273.15)}]
     return [expr {2.0 * $kt / ($osr * $cs) * (1.0 + $cdac / $cs)}]
+}
+
+# spectrum
+
+# sndr over 0 to band of one sample a clock, the tone being the largest bin. A blackman window spreads a tone
+# on a bin over two bins either side, so a tone three bins from dc stays clear of the dc lobe, and its
+# sidelobes fall faster than second-order noise rises. The mean is taken out first, so that an offset does
+# not leak into the lobe of a tone near dc.
+proc measure::sndr_db {samples rate band} {
+    set lobe 2
+    set count [llength $samples]
+    if {![number $rate] || ![number $band] || $band <= 0 || $band > $rate / 2.0} {
+        error "measure: a band edge of '$band' Hz does not lie within half the rate of '$rate' Hz"
+    }
+    set last [expr {int(floor($band * $count / double($rate) + 1e-9))}]
+    if {$last < 2 * $lobe + 2} {
+        set needed [expr {int(ceil((2 * $lobe + 2) * $rate / double($band)))}]
+        error "measure: $count samples do not resolve the band, a tone clear of dc needs $needed"
+    }
+
+    set sum 0.0
+    set index 0
+    foreach value $samples {
+        if {![number $value]} {
+            error "measure: sample $index is '$value', not a number"
+        }
+        set sum [expr {$sum + $value}]
+        incr index
+    }
+    set mean [expr {$sum / $count}]
+
+    # window and twiddles
+    set pi [expr {acos(-1)}]
+    set cosines {}
+    set sines {}
+    set windowed {}
+    foreach value $samples {
+        set phase [expr {2.0 * $pi * [llength $cosines] / $count}]
+        lappend cosines [expr {cos($phase)}]
+        lappend sines [expr {sin($phase)}]
+        lappend windowed [expr {(0.42 - 0.5 * cos($phase) + 0.08 * cos(2.0 * $phase)) * ($value - $mean)}]
+    }
+
+    # bins up to a lobe past the band edge, to see a tone just outside
+    set powers {}
+    for {set k 0} {$k <= $last + $lobe} {incr k} {
+        set re 0.0
+        set im 0.0
+        set m 0
+        foreach value $windowed {
+            set re [expr {$re + $value * [lindex $cosines $m]}]
+            set im [expr {$im - $value * [lindex $sines $m]}]
+            set m [expr {($m + $k) % $count}]
+        }
+        lappend powers [expr {$re * $re + $im * $im}]
+    }
+
+    set tone 0
+    for {set k 1} {$k < [llength $powers]} {incr k} {
+        if {[lindex $powers $k] > [lindex $powers $tone]} { set tone $k }
+    }
+    set signal 0.0
+    set noise 0.0
+    for {set k 0} {$k < [llength $powers]} {incr k} {
+        if {abs($k - $tone) <= $lobe} {
+            set signal [expr {$signal + [lindex $powers $k]}]
+        } elseif {$k > $lobe && $k <= $last} {
+            set noise [expr {$noise + [lindex $powers $k]}]
+        }
+    }
+    if {$signal <= $noise} {
+        error "measure: no tone stands above the noise in the band"
+    }
+    if {$tone <= $lobe} {
+        error "measure: the tone at bin $tone falls in the dc bins 0 to $lobe"
+    }
+    if {$tone + $lobe > $last} {
+        error "measure: the tone at bin $tone lies outside the band, whose edge is bin $last"
+    }
+    if {$noise == 0} {
+        error "measure: the band holds no noise, so the sndr has no bound"
+    }
+    return [expr {10.0 * log10($signal / $noise)}]
+}
+
+# codes of the ideal loop for one differential input a clock, with a = 1/2, b = 2 and both integrators
+# delaying; the quantizer counts the thresholds at (i - 3) * 2/7 * 0.8 V that v2 exceeds
+proc measure::ideal_loop {inputs} {
+    variable dac_step
+    if {[llength $inputs] == 0} {
+        error "measure: the ideal loop has no inputs"
+    }
+    set a 0.5
+    set b 2.0
+    set v1 0.0
+    set v2 0.0
+    set codes {}
+    foreach x $inputs {
+        if {![number $x]} {
+            error "measure: input '$x' is not a number"
+        }
+        set code 0
+        for {set i 0} {$i < 7} {incr i} {
+            if {$v2 > ($i - 3) * 2.0 * $dac_step} { incr code }
+        }
+        set y [code_volts $code]
+        set next1 [expr {$v1 + $a * ($x - $y)}]
+        set next2 [expr {$v2 + $b * ($v1 - $y)}]
+        set v1 $next1
+        set v2 $next2
+        lappend codes $code
+    }
+    return $codes
 }

@@ -2,6 +2,8 @@ package provide jersigma::spice 1.0
 
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable period 1.5625e-6
+    variable delays {}
 }
 
 proc spice::env {name} {
@@ -71,9 +73,63 @@ proc spice::output_loads {} {
     return [join $lines \n]
 }
 
-# zero differential input at 0.9 V, through the 1 kohm source impedance
+# differential input at a common mode of 0.9 V through 1 kohm a side: levels {time volts ...} hold from
+# their time on, with 1 ns edges, and an optional sine {start peak frequency} adds from its start
+proc spice::input {levels {sine {}}} {
+    if {[llength $levels] < 2 || [llength $levels] % 2} {
+        error "spice: input levels must be pairs of time and volts"
+    }
+    set lines {}
+    foreach {side sign} {p 1 n -1} {
+        set points {}
+        set last {}
+        foreach {time volts} $levels {
+            set level [expr {0.9 + $sign * $volts / 2.0}]
+            if {$last ne {}} {
+                lappend points $time $last
+            }
+            lappend points [expr {$time == 0 ? 0 : $time + 1e-9}] $level
+            set last $level
+        }
+        if {$sine eq {}} {
+            lappend lines "vin$side in${side}_src 0 pwl([join $points])"
+        } else {
+            lassign $sine start peak frequency
+            lappend lines "vdc$side dc$side 0 pwl([join $points])"
+            lappend lines "vsin$side in${side}_src dc$side sin(0 [expr {$sign * $peak / 2.0}] $frequency $start)"
+        }
+        lappend lines "rin$side in${side}_src vin$side 1k"
+    }
+    return [join $lines \n]
+}
+
 proc spice::zero_input {} {
-    return "vinp inp_src 0 0.9\nrinp inp_src vinp 1k\nvinn inn_src 0 0.9\nrinn inn_src vinn 1k"
+    return [input {0 0}]
+}
+
+# rst is released early in a phi1, ahead of its strobe, so that the next dclk edge starts the first whole clock
+proc spice::release {clocks} {
+    variable period
+    return [expr {($clocks + 0.1) * $period}]
+}
+
+proc spice::reset {vdd release} {
+    return "vrst rst_src 0 pwl(0 $vdd $release $vdd [expr {$release + 1e-9}] 0)\nrrst rst_src rst 100"
+}
+
+# gear, because trapezoidal integration rings from step to step on the references behind their 500 ohm;
+# trtol=1, because at the default of 7 a long step can carry a settled latch over to its other state
+proc spice::options {} {
+    return ".option klu method=gear trtol=1"
+}
+
+# the whole modulator with the bench's own supply, rst and input lines in body, and its analysis in control
+proc spice::modulator {title vdd stop body control} {
+    variable period
+    set count [expr {int(ceil($stop / $period))}]
+    return [join [list $title [preamble {integ1 integ2 quantizer jersigma}] $body [references] [clock $vdd] \
+        [instance] [output_loads] [strobe_breakpoints 0 $period $count [strobe_delay $vdd]] [options] \
+        .control $control .endc .end] \n]
 }
 
 proc spice::instance {} {
@@ -85,9 +141,13 @@ proc spice::instance {} {
 # through each strobe window forces short steps there. The delay from the clock's rising edge to the strobe
 # is taken first from three clocks of the whole modulator at this corner, with short steps throughout.
 proc spice::strobe_delay {vdd} {
+    variable delays
+    if {[dict exists $delays $vdd]} {
+        return [dict get $delays $vdd]
+    }
     set deck [string map [list @PREAMBLE@ [preamble {integ1 integ2 quantizer jersigma}] @VDD@ $vdd \
         @CLOCK@ [clock $vdd] @REFERENCES@ [references] @ZERO@ [zero_input] @INSTANCE@ [instance] \
-        @LOADS@ [output_loads]] {strobe delay
+        @LOADS@ [output_loads] @OPTIONS@ [options]] {strobe delay
 @PREAMBLE@
 vdd vdd 0 @VDD@
 @REFERENCES@
@@ -96,7 +156,7 @@ vrst rst 0 0
 @ZERO@
 @INSTANCE@
 @LOADS@
-.option klu
+@OPTIONS@
 .control
 save v(xdut.strb)
 tran 0.1n 4.7u 0 0.5n
@@ -113,6 +173,7 @@ print strobe_delay
     if {$delay < 50e-9 || $delay > 700e-9} {
         error "spice: strobe delay of $delay s is outside phi1"
     }
+    dict set delays $vdd $delay
     return $delay
 }
 
@@ -128,7 +189,7 @@ proc spice::strobe_breakpoints {first_rise period count delay} {
         for {set step -20} {$step <= 40} {incr step} { lappend offsets [expr {$step * 1e-10}] }
         foreach offset $offsets {
             set level [expr {1e-3 - $level}]
-            lappend points [format %.5e [expr {$strobe + $offset}]] $level
+            lappend points [format %.10e [expr {$strobe + $offset}]] $level
         }
     }
     return "vbreak break 0 pwl([join $points])\nrbreak break 0 1meg"

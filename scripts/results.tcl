@@ -8,27 +8,29 @@ if {[llength $folders] == 0} {
     error "results: no run folders given"
 }
 
-# limits of each row from the locked file
-set fh [open signoff/jersigma.limits.toml r]
+# limits of each row, the locked ones first, then the project's own
 set rows {}
-set row {}
-set inside 0
-foreach line [split [read $fh] \n] {
-    if {[string index [string trim $line] 0] eq "\["} {
-        if {$inside && [dict size $row]} { lappend rows $row }
-        set row [dict create]
-        set inside [expr {[string trim $line] eq {[[spec]]}}]
-        continue
+foreach file {signoff/jersigma.limits.toml signoff/jersigma.toml} {
+    set fh [open $file r]
+    set row {}
+    set inside 0
+    foreach line [split [read $fh] \n] {
+        if {[string index [string trim $line] 0] eq "\["} {
+            if {$inside && [dict size $row]} { lappend rows $row }
+            set row [dict create]
+            set inside [expr {[string trim $line] eq {[[spec]]}}]
+            continue
+        }
+        if {[regexp {^(name|min|max|unit|stretch)\s*=\s*"?([^"]*)"?\s*$} $line -> key value] && $inside} {
+            dict set row $key $value
+        }
+        if {[regexp {^corners\s*=\s*\[(.*)\]} $line -> list] && $inside} {
+            dict set row corners [string map {\" "" , " "} $list]
+        }
     }
-    if {[regexp {^(name|min|max|unit|stretch)\s*=\s*"?([^"]*)"?\s*$} $line -> key value] && $inside} {
-        dict set row $key $value
-    }
-    if {[regexp {^corners\s*=\s*\[(.*)\]} $line -> list] && $inside} {
-        dict set row corners [string map {\" "" , " "} $list]
-    }
+    if {$inside && [dict size $row]} { lappend rows $row }
+    close $fh
 }
-if {$inside && [dict size $row]} { lappend rows $row }
-close $fh
 
 set figures {}
 foreach folder $folders {

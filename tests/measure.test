@@ -231,6 +231,32 @@ test codes-9 {no codes at all fail} -body {
     measure::missing_codes {}
 } -returnCodes error -match glob -result {*no codes*}
 
+test slips-1 {a decision that changes before the next clock edge is a slip, a bubble of equal count too} -body {
+    set slips [measure::slips [measure::read_table [file join $cases slips.txt]] v(strb) v(dclk) \
+        {v(t0) v(t1) v(t2)} 30e-9 100e-9 1.8]
+    lmap t $slips {format %.2f [expr {$t * 1e6}]}
+} -result {1.20 3.20}
+
+test slips-2 {a steady thermometer has no slips} -body {
+    set table [dict create time {0 1e-6 1.1e-6 2e-6 2.1e-6 3e-6} v(strb) {0 0 1.8 1.8 0 0} \
+        v(dclk) {0 0 0 0 1.8 1.8} v(t0) {1.8 1.8 1.8 1.8 1.8 1.8}]
+    measure::slips $table v(strb) v(dclk) {v(t0)} 30e-9 100e-9 1.8
+} -result {}
+
+test slips-3 {a strobe that never rises fails} -body {
+    set table [dict create time {0 1e-6} v(strb) {0 0} v(dclk) {0 1.8} v(t0) {0 0}]
+    measure::slips $table v(strb) v(dclk) {v(t0)} 30e-9 100e-9 1.8
+} -returnCodes error -match glob -result {*no rising edge on v(strb)*}
+
+test slips-4 {a strobe with no clock edge after it fails} -body {
+    set table [dict create time {0 1e-6 1.1e-6 3e-6} v(strb) {0 0 1.8 1.8} v(dclk) {0 0 0 0} v(t0) {0 0 0 0}]
+    measure::slips $table v(strb) v(dclk) {v(t0)} 30e-9 100e-9 1.8
+} -returnCodes error -match glob -result {*no strobe is followed*}
+
+test slips-5 {an unsaved bit fails} -body {
+    measure::slips [measure::read_table [file join $cases slips.txt]] v(strb) v(dclk) {v(t0) v(t3)} 30e-9 100e-9 1.8
+} -returnCodes error -match glob -result {*no vector 'v(t3)'*}
+
 # power
 
 test power-1 {1.8 pJ over 1 us is 1.8 uW} -body {
@@ -314,5 +340,120 @@ test noise-6 {a dac twice the sampling capacitor raises kT/C by sqrt(3/2)} -body
     set b [measure::ktc_v2 85 1e-12 2e-12 64]
     format %.3f [expr {$b / $a}]
 } -result 1.500
+
+# spectrum
+
+# a linear congruential generator, uniform in -0.5 to 0.5, so that every run draws the same disturbance
+proc uniform {seed count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        lappend values [expr {$seed / 2147483648.0 - 0.5}]
+    }
+    return $values
+}
+
+# the sum of {amplitude cycles} sines over count samples, plus an optional disturbance of one value a sample
+proc tones {count sines {disturbance {}}} {
+    set pi [expr {acos(-1)}]
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value [expr {$disturbance eq {} ? 0.0 : [lindex $disturbance $n]}]
+        foreach {amplitude cycles} $sines {
+            set value [expr {$value + $amplitude * sin(2 * $pi * $cycles * $n / $count)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+test spectrum-1 {a unit sine over white noise of 50 uV^2 reads its sndr over the 493 noise bins of 512} -body {
+    # one bin a hertz, the tone at bin 100, the noise in bins 3 to 500 but the tone's five
+    set step [expr {sqrt(12 * 0.5e-4)}]
+    set noise [lmap v [uniform 1 1024] {expr {$step * $v}}]
+    set known [expr {10 * log10(0.5 / (0.5e-4 * 493 / 512.0))}]
+    expr {abs([measure::sndr_db [tones 1024 {1.0 100} $noise] 1024 500] - $known) < 0.3}
+} -result 1
+
+test spectrum-2 {twice the noise lowers the sndr by 6.0 dB} -body {
+    set step [expr {sqrt(12 * 0.5e-4)}]
+    set once [lmap v [uniform 1 1024] {expr {$step * $v}}]
+    set twice [lmap v $once {expr {2 * $v}}]
+    format %.1f [expr {[measure::sndr_db [tones 1024 {1.0 100} $once] 1024 500] - \
+        [measure::sndr_db [tones 1024 {1.0 100} $twice] 1024 500]}]
+} -result 6.0
+
+test spectrum-3 {a third harmonic at -60 dBc in band reads 60 dB} -body {
+    set sndr [measure::sndr_db [tones 2048 {0.5657 3 0.5657e-3 9}] 640e3 5e3]
+    expr {abs($sndr - 60.0) < 0.5}
+} -result 1
+
+test spectrum-4 {a seventh harmonic at -20 dBc out of band is not counted} -body {
+    format %.2f [measure::sndr_db [tones 2048 {0.5657 3 0.5657e-3 9 0.05657 21}] 640e3 5e3]
+} -result 60.00
+
+test spectrum-14 {a spur on the band edge counts the three bins of its lobe inside the band} -body {
+    # bins 14 to 16 hold 0.04^2 + 0.25^2 + 0.42^2 of the lobe's 0.3046
+    format %.2f [measure::sndr_db [tones 2048 {0.5657 3 0.5657e-3 16}] 640e3 5e3]
+} -result 61.03
+
+test spectrum-5 {the larger of two tones is the signal, in either order} -body {
+    list [format %.2f [measure::sndr_db [tones 2048 {1.0 5 0.5 11}] 640e3 5e3]] \
+        [format %.2f [measure::sndr_db [tones 2048 {0.5 5 1.0 11}] 640e3 5e3]]
+} -result {6.02 6.02}
+
+test spectrum-6 {an offset does not count} -body {
+    set sines [tones 2048 {0.5657 3 0.5657e-3 9}]
+    format %.2f [measure::sndr_db [lmap v $sines {expr {$v + 0.3}}] 640e3 5e3]
+} -result 60.00
+
+test spectrum-7 {too few samples to resolve the band fail} -body {
+    measure::sndr_db [tones 512 {1.0 3}] 640e3 5e3
+} -returnCodes error -match glob -result {measure: 512 samples do not resolve the band, * needs 768}
+
+test spectrum-8 {a garbled sample fails} -body {
+    measure::sndr_db [lreplace [tones 2048 {1.0 3}] 7 7 nan] 640e3 5e3
+} -returnCodes error -match glob -result {measure: sample 7 is 'nan', not a number}
+
+test spectrum-9 {a tone in the dc bins fails} -body {
+    measure::sndr_db [tones 2048 {1.0 2 1e-3 9}] 640e3 5e3
+} -returnCodes error -match glob -result {measure: the tone at bin 2 falls in the dc bins*}
+
+test spectrum-10 {a tone past the band edge fails} -body {
+    measure::sndr_db [tones 2048 {1.0 20 1e-3 9}] 640e3 5e3
+} -returnCodes error -match glob -result {measure: the tone at bin 18 lies outside the band*}
+
+test spectrum-11 {a tone whose lobe crosses the band edge fails} -body {
+    measure::sndr_db [tones 2048 {1.0 15 1e-3 9}] 640e3 5e3
+} -returnCodes error -match glob -result {measure: the tone at bin 15 lies outside the band*}
+
+test spectrum-12 {a record without a tone fails, whether silent, constant or noise} -body {
+    set step [expr {sqrt(12 * 0.5e-4)}]
+    set noise [lmap v [uniform 1 2048] {expr {$step * $v}}]
+    lmap record [list [lrepeat 2048 0.0] [lrepeat 2048 0.5] $noise] {
+        catch {measure::sndr_db $record 640e3 5e3} message
+        set message
+    }
+} -match glob -result {{*no tone stands above*} {*no tone stands above*} {*no tone stands above*}}
+
+test spectrum-13 {a band edge beyond half the rate fails} -body {
+    measure::sndr_db [tones 2048 {1.0 3}] 640e3 400e3
+} -returnCodes error -match glob -result {*does not lie within half the rate*}
+
+test ideal-1 {+0.4 V gives a mean code of 5.25, -0.4 V one of 1.75} -body {
+    lmap input {0.4 -0.4} {
+        set mean [measure::mean_code [measure::ideal_loop [lrepeat 416 $input]] 16 400]
+        expr {abs($mean - (3.5 + 3.5 * $input / 0.8)) < 0.01}
+    }
+} -result {1 1}
+
+test ideal-2 {a -3 dBFS sine of 3 cycles in 2048 clocks reads at least 88 dB} -body {
+    set codes [measure::ideal_loop [tones 2048 [list [expr {0.8 * 10 ** (-3 / 20.0)}] 3]]]
+    expr {[measure::sndr_db [lmap code $codes {measure::code_volts $code}] 640e3 5e3] >= 88}
+} -result 1
+
+test ideal-3 {a garbled or missing input fails} -body {
+    list [catch {measure::ideal_loop {0.1 x 0.2}} message] $message [catch {measure::ideal_loop {}} message] $message
+} -result {1 {measure: input 'x' is not a number} 1 {measure: the ideal loop has no inputs}}
 
 cleanupTests

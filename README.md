@@ -91,14 +91,21 @@ ss and low at ff.
 | ota1_ac, ota2_ac | ngspice deck | DC gain, phase margin in the phi2 network, common-mode loop margin, hold and reset margin |
 | integ1_step | deck and Tcl post script | settling of a 0.25 V step to 0.1%, hold droop over phi1 |
 | noise | Tcl command bench at 85 C | kT/C from the netlist's capacitors, summing-node .noise in phi2 referred with the charge gain 2; an estimate |
-| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes |
+| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision |
+| overload | Tcl command bench | 1.25 FS for 16 clocks, then +0.25 FS: the DC error of the mean code over 64 clocks from the 16th clock after the step back |
 | startup | Tcl command bench | settling of bias and both output common modes after a fast and a slow supply ramp, against the running state |
 
-The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift) and the block benches of the
-designers (quantizer_check, clockgen_check, bias_check) are in the same configuration, and no row reads
-them. Every whole-modulator bench forces short time steps through each comparator decision with a dummy
-source (see doc/notes/comparator-latch-stepped-over.md), because a noiseless latch that ngspice steps over
-stays at its balance point.
+The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum) and the block
+benches of the designers (quantizer_check, clockgen_check, bias_check) are in the same configuration, and
+no row reads them. The rows loop_slips and overload_recovery are the project's own, in signoff/jersigma.toml
+beside the locked rows.
+
+Every whole-modulator bench builds its deck through lib/spice.tcl. It holds rst for 13 clocks, longer than
+the start-up limit, and releases it early in phi1. It forces short time steps through each comparator
+decision with a dummy source (see doc/notes/comparator-latch-stepped-over.md), because a noiseless latch
+that ngspice steps over stays at its balance point. It runs with gear integration and trtol = 1, because
+the default trtol lets a long step carry a settled latch over to its other state (see
+doc/notes/latch-slips-long-steps.md).
 
 ## Use
 
@@ -113,6 +120,8 @@ Two commands do all the set-up on a fresh machine; they install tcl, tcllib and 
 |---|---|
 | `make review` | all of the design-review runs below |
 | `make review-reset`, `review-sampling`, `review-cm`, `review-ota2-swing`, `review-offset`, `review-runtime` | doc/records/NAME.txt |
+| `make review-spectrum` | 2048 clocks of a -3 dBFS sine at 937.5 Hz at tt: SNDR over 0 to 5 kHz against the ideal loop on the same record, in doc/records/review-spectrum.txt (about four hours) |
+| `make -j2 review-saved-nodes` | two loop runs at ss_hot that differ only in their saved nodes, in doc/records/review-saved-nodes-fewer.txt and -more.txt |
 | `make fault-swapped-tap-pair` | tests/faults/swapped_tap_pair.patch applied to a copy, loop bench at tt, in doc/records/ |
 | `make plots` | the datasheet's curves in doc/plots/ |
 

@@ -9,3 +9,7 @@ The bench now takes the strobe delay from three clocks of the whole modulator ru
 its dummy source has a corner every nanosecond for 30 ns before each strobe and every 0.1 ns from 2 ns
 before to 4 ns after it. Every strobe of a 20-clock run of the loop bench at tt (schematic) then lies within 1.5 ns of 323 ns and is
 crossed in steps below 0.05 ns.
+
+The dummy source's corner times were written with six significant digits, so from 100 us on the 0.1 ns
+corners merged into 1 ns ones, and ngspice warned 16146 times of non-increasing points in the loop bench at
+ss_hot. The times are now written with eleven digits, and no warning is left.
