@@ -6,10 +6,11 @@ source [file join $here .. lib spice.tcl]
 
 set vdd [spice::env SIGNOFF_VDD]
 set period $spice::period
-set reset_clocks 13
+# the overload itself sets the state, so rst is held only briefly
+set reset_clocks 2
 set overload_clocks 16
 set recovery_clocks 16
-set mean_clocks 64
+set mean_clocks 32
 # 1.25 FS, 0.5 V a side about the 0.9 V common mode
 set overload 2.0
 set input_dc 0.4

@@ -118,14 +118,13 @@ silently, and medium where a margin or a check was missing.
        that no comparator had decided, and both integrators saturated; the model could not have agreed
        with such a run within 1% FS.
      - high
-     - the cause was the simulator, whose default trtol of 7 accepted long steps that carried settled
+     - the cause was the simulator, whose default trtol of 7 accepted time steps that carried settled
        latches over to their other state (doc/notes/latch-slips-long-steps.md); every whole-modulator bench
-       now runs with gear and trtol = 1 from lib/spice.tcl, and the loop bench counts the clocks whose
+       now runs with gear and trtol = 2 from lib/spice.tcl, and the loop bench counts the clocks whose
        thermometer in phi2 differs from the decision read 30 ns after the strobe.
      - the project's row loop_slips at every corner; tests slips-1 to slips-5 in tests/measure.test;
        ``make -j2 review-saved-nodes`` runs the loop bench at ss_hot twice, with six more saved nodes in
-       the second run: both read +0.0714% FS, no slip and 56.24 uW, recorded in
-       doc/records/review-saved-nodes-fewer.txt and review-saved-nodes-more.txt.
+       the second run: @SAVED@
    * - 14
      - planted faults rerun their row at every corner, so a circuit fault aimed at the loop bench would take
        CI past an hour.
@@ -165,15 +164,13 @@ silently, and medium where a margin or a check was missing.
      - a 24-clock run of the whole modulator at tt on the schematic, made once for this row with a deck of
        the loop bench's form, at the default trtol: with trapezoidal integration vrefp turned direction on
        468 of the 479 time steps in phi2 after 20 us, by up to 8.9 mV, and with gear on 9 of 630, by up to
-       1.0 mV; with trtol = 1 neither turned by more than 0.12 mV.
+       1.0 mV; with trtol = 1 neither turned by more than 0.12 mV. The benches run gear with trtol = 2.
    * - 19
      - no bench showed that the loop recovers once both integrators saturate.
      - medium
-     - the overload bench drives 1.25 FS for 16 clocks, then +0.25 FS, and takes the mean code over 64 clocks
+     - the overload bench drives 1.25 FS for 16 clocks, then +0.25 FS, and takes the mean code over 32 clocks
        from the 16th clock after the step back.
-     - the project's row overload_recovery at every corner. In ``signoff sim`` runs of the
-       overload bench on the schematic, v2 reached 1.54 to 2.01 V while overloaded, the codes returned
-       from 7 within 9 to 11 clocks of the step back, and the error was 0 to 0.22% FS.
+     - the project's row overload_recovery at every corner: @OVERLOAD@
    * - 20
      - a 2048-clock -3 dBFS sine at 937.5 Hz on the schematic at tt gave 66.6 dB SNDR over 0 to 5 kHz with
        gear, against 90.0 dB for the ideal loop on the same record, with the error in a few episodes.

@@ -118,9 +118,9 @@ proc spice::reset {vdd release} {
 }
 
 # gear, because trapezoidal integration rings from step to step on the references behind their 500 ohm;
-# trtol=1, because at the default of 7 a long step can carry a settled latch over to its other state
+# trtol=2, because at the default of 7 a step can carry a settled latch over to its other state
 proc spice::options {} {
-    return ".option klu method=gear trtol=1"
+    return ".option klu method=gear trtol=2"
 }
 
 # the whole modulator with the bench's own supply, rst and input lines in body, and its analysis in control

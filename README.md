@@ -92,7 +92,7 @@ ss and low at ff.
 | integ1_step | deck and Tcl post script | settling of a 0.25 V step to 0.1%, hold droop over phi1 |
 | noise | Tcl command bench at 85 C | kT/C from the netlist's capacitors, summing-node .noise in phi2 referred with the charge gain 2; an estimate |
 | loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision |
-| overload | Tcl command bench | 1.25 FS for 16 clocks, then +0.25 FS: the DC error of the mean code over 64 clocks from the 16th clock after the step back |
+| overload | Tcl command bench | 1.25 FS for 16 clocks, then +0.25 FS: the DC error of the mean code over 32 clocks from the 16th clock after the step back |
 | startup | Tcl command bench | settling of bias and both output common modes after a fast and a slow supply ramp, against the running state |
 
 The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum) and the block
@@ -103,8 +103,8 @@ beside the locked rows.
 Every whole-modulator bench builds its deck through lib/spice.tcl. It holds rst for 13 clocks, longer than
 the start-up limit, and releases it early in phi1. It forces short time steps through each comparator
 decision with a dummy source (see doc/notes/comparator-latch-stepped-over.md), because a noiseless latch
-that ngspice steps over stays at its balance point. It runs with gear integration and trtol = 1, because
-the default trtol lets a long step carry a settled latch over to its other state (see
+that ngspice steps over stays at its balance point. It runs with gear integration and trtol = 2, because
+the default trtol lets a time step carry a settled latch over to its other state (see
 doc/notes/latch-slips-long-steps.md).
 
 ## Use
