@@ -177,16 +177,16 @@ print strobe_delay
     return $delay
 }
 
-# a dummy source with a corner every nanosecond from 30 ns before each strobe, so that no long step crosses
-# the strobe's own delay chain, then every 0.1 ns from 2 ns before to 4 ns after it, where the latches decide
+# a dummy source with corners closing in from 30 ns before each strobe, so that no long step crosses the
+# strobe's own delay chain, then every 0.25 ns from 1.5 ns before to 3.5 ns after it, where the latches
+# decide. Each corner restarts ngspice's step from a small one, so the corners are kept few.
 proc spice::strobe_breakpoints {first_rise period count delay} {
     set points {0 0}
     set level 0
     for {set k 0} {$k < $count} {incr k} {
         set strobe [expr {$first_rise + $k * $period + $delay}]
-        set offsets {}
-        for {set ns -30} {$ns < -2} {incr ns} { lappend offsets [expr {$ns * 1e-9}] }
-        for {set step -20} {$step <= 40} {incr step} { lappend offsets [expr {$step * 1e-10}] }
+        set offsets {-30e-9 -20e-9 -12e-9 -6e-9 -3e-9}
+        for {set step -6} {$step <= 14} {incr step} { lappend offsets [expr {$step * 0.25e-9}] }
         foreach offset $offsets {
             set level [expr {1e-3 - $level}]
             lappend points [format %.10e [expr {$strobe + $offset}]] $level
