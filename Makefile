@@ -1,7 +1,7 @@
 CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test unit signoff pending clean
+.PHONY: deps sim test unit signoff pending clean layout
 
 deps:
 	@scripts/deps.sh
@@ -12,7 +12,7 @@ sim: deps
 unit: deps
 	tclsh tests/all.tcl
 
-signoff: deps
+signoff: deps layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config -j $(CORES) || status=1; \
 	done; exit $$status
@@ -21,6 +21,20 @@ pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
 test: unit pending signoff
+
+# drawn cells, each from its own script, into build/layout
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := tgate_1 tgate_2 tgate_8 ota1 cmfb integ1
+
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+build/layout/cmfb.mag: build/layout/tgate_1.mag
+build/layout/integ1.mag: $(filter-out build/layout/integ1.mag,$(DRAWN:%=build/layout/%.mag))
 
 clean:
 	rm -rf build
@@ -39,7 +53,7 @@ review-sampling: deps
 	$(RECORD) review-sampling signoff sim signoff/jersigma.toml sampling --corner ss_cold
 
 review-cm: deps
-	$(RECORD) review-cm signoff sim signoff/jersigma.toml cm_check --corner ss_cold
+	$(RECORD) review-cm signoff sim signoff/jersigma.toml cm_check --corner ss_cold --schematic
 
 review-ota2-swing: deps
 	$(RECORD) review-ota2-swing signoff sim signoff/jersigma.toml ota2_swing --corner ss_cold,tt,ff_hot
@@ -47,7 +61,7 @@ review-ota2-swing: deps
 # the short run prints run statistics and no row figures, so signoff sim reports the rows unmeasured;
 # the target checks the statistics instead
 review-offset: deps
-	$(RECORD) review-offset signoff sim signoff/jersigma.toml offset_drift --corner tt,ss_cold,ff_hot
+	$(RECORD) review-offset signoff sim signoff/jersigma.toml offset_drift --corner tt,ss_cold,ff_hot --schematic
 
 review-runtime: deps
 	-$(RECORD) review-runtime env LOOP_TIMING=20 signoff sim signoff/jersigma.toml loop --corner tt,ss_cold --samples 0
@@ -67,8 +81,44 @@ review-saved-nodes-more: deps
 review-spectrum: deps
 	$(RECORD) review-spectrum signoff sim signoff/jersigma.toml spectrum --corner tt --samples 0
 
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+CROSSING_BENCHES = ota1_ac ota2_ac integ1_step cm_check sampling bias_check clockgen_check quantizer_check
+
+.PHONY: review-crossings review-crossings-ff-cold review-crossings-ff-hot-low review-crossings-ss-cold-rc-low review-crossings-ff-hot-rc-high
+review-crossings: review-crossings-ff-cold review-crossings-ff-hot-low review-crossings-ss-cold-rc-low review-crossings-ff-hot-rc-high
+
+review-crossings-ff-cold: deps
+	$(RECORD) $@ signoff sim signoff/jersigma.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.98 --at temp=-40 --schematic -j 2
+
+review-crossings-ff-hot-low: deps
+	$(RECORD) $@ signoff sim signoff/jersigma.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --at temp=85 --schematic -j 2
+
+review-crossings-ss-cold-rc-low: deps
+	$(RECORD) $@ signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_rc_low --schematic -j 2
+
+review-crossings-ff-hot-rc-high: deps
+	$(RECORD) $@ signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner ff_hot_rc_high --schematic -j 2
+
+# 30 fixed-seed mismatch samples at tt, then the nominal trip points at every corner for the model
+.PHONY: review-mismatch review-trip-corners
+review-mismatch: deps
+	$(RECORD) review-mismatch signoff sim review/mismatch.toml ota1_offset trip_points --corner tt --samples 30 -j 2
+
+review-trip-corners: deps
+	$(RECORD) review-trip-corners signoff sim review/mismatch.toml ota1_offset trip_points --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2
+
+.PHONY: review-dac1-charge
+review-dac1-charge: deps layout
+	$(RECORD) review-dac1-charge signoff sim signoff/jersigma.toml dac1_charge --corner tt
+
 fault-swapped-tap-pair: deps
 	scripts/fault.sh tests/faults/swapped_tap_pair.patch fault-swapped-tap-pair loop --corner tt --samples 0
+
+# picture of the drawn first integrator for the datasheet, generated from the layout scripts
+.PHONY: layout-png
+layout-png: build/layout/integ1.mag
+	cd build/layout && $(MAGIC) ../../scripts/write_gds.tcl </dev/null > integ1_gds.log 2>&1
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/integ1.gds doc/plots/integ1-layout.png 800
 
 .PHONY: plots
 plots: deps

@@ -9,15 +9,15 @@ set top 1e8
 set vdd [spice::env SIGNOFF_VDD]
 set temp [spice::env SIGNOFF_TEMP]
 
-# sampling and dac capacitors of one side, as drawn in the netlist
-proc side_capacitors {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
+# sampling and dac capacitors of one side, as extracted from the drawn integ1
+proc side_capacitors {body} {
     set sampling {}
     set dac {}
-    foreach line [split $text \n] {
-        if {![regexp {^x\S+\s+tpp\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)} $line -> bottom w l]} continue
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^x\S+\s+tpp\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> bottom params]} continue
+        if {![regexp -nocase {(?:^|\s)w=(\S+)} $params -> w] || ![regexp -nocase {(?:^|\s)l=(\S+)} $params -> l]} {
+            error "noise: no w and l in '$line'"
+        }
         if {$bottom eq "bpp"} {
             lappend sampling [list $w $l]
         } elseif {[regexp {^dp\d+$} $bottom]} {
@@ -25,11 +25,11 @@ proc side_capacitors {path} {
         }
     }
     if {[llength $sampling] == 0 || [llength $dac] == 0} {
-        error "noise: no sampling or dac capacitors on the p side of $path"
+        error "noise: no sampling or dac capacitors on the p side of the extracted integ1"
     }
     return [list $sampling $dac]
 }
-lassign [side_capacitors [file join $spice::root spice integ1.spice]] sampling dac
+lassign [side_capacitors [spice::extracted integ1]] sampling dac
 set sizes [lsort -unique [concat $sampling $dac]]
 
 set probes {}
@@ -57,7 +57,7 @@ foreach {node level} $statics {
     append drives "v$node $node 0 $level\n"
 }
 
-set deck [string map [list @PREAMBLE@ [spice::preamble {integ1}] @DRIVES@ $drives @PROBES@ $probes \
+set deck [string map [list @PREAMBLE@ [spice::preamble {}] @DRIVES@ $drives @PROBES@ $probes \
     @UNITS@ [join $unit_lets \n] @TOP@ $top] {integ1 noise in phi2
 @PREAMBLE@
 

@@ -49,8 +49,8 @@ xcfa_ph2_12 sp_ph2 on_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfa_ph2_13 sp_ph2 on_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfa_ph2_14 sp_ph2 on_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 rdca_ph2 sp_ph2 vcm_ph2 1g
-xsrfa_ph2 sp_ph2 on_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate wn=1 wp=2
-xsrva_ph2 sp_ph2 vcm_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate wn=1 wp=2
+xsrfa_ph2 sp_ph2 on_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate_1
+xsrva_ph2 sp_ph2 vcm_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate_1
 xcsa_ph2_1 ta_ph2 ba_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsa_ph2_2 ta_ph2 ba_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsa_ph2_3 ta_ph2 ba_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -65,13 +65,15 @@ xcda_ph2_4 ta_ph2 da_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_ph2_5 ta_ph2 da_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_ph2_6 ta_ph2 da_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_ph2_7 ta_ph2 da_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xstia_ph2 ta_ph2 sp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=8 wp=16
-xstva_ph2 ta_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xstia_ph2 ta_ph2 sp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_8
+xstva_ph2 ta_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
 * input source
 rina_ph2 ina_ph2 vcm_ph2 1k
-xsbia_ph2 ba_ph2 ina_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsdra_ph2 da_ph2 refp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=4 wp=8
-xsdva_ph2 da_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=4 wp=8
+xsbia_ph2 ba_ph2 ina_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsdra_ph2a da_ph2 refp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xsdra_ph2b da_ph2 refp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xsdva_ph2a da_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsdva_ph2b da_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
 * second integrator sampling capacitor
 xcna_ph2_1 wat_ph2 wab_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph2_2 wat_ph2 wab_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -87,9 +89,9 @@ xcna_ph2_11 wat_ph2 wab_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph2_12 wat_ph2 wab_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph2_13 wat_ph2 wab_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph2_14 wat_ph2 wab_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsnba_ph2 wab_ph2 on_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsnta_ph2 wat_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsnia_ph2 wat_ph2 vcm_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xsnba_ph2 wab_ph2 on_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsnta_ph2 wat_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsnia_ph2 wat_ph2 vcm_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
 
 xcfb_ph2_1 sn_ph2 op_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_ph2_2 sn_ph2 op_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -106,8 +108,8 @@ xcfb_ph2_12 sn_ph2 op_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_ph2_13 sn_ph2 op_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_ph2_14 sn_ph2 op_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 rdcb_ph2 sn_ph2 vcm_ph2 1g
-xsrfb_ph2 sn_ph2 op_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate wn=1 wp=2
-xsrvb_ph2 sn_ph2 vcm_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate wn=1 wp=2
+xsrfb_ph2 sn_ph2 op_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate_1
+xsrvb_ph2 sn_ph2 vcm_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate_1
 xcsb_ph2_1 tb_ph2 bb_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsb_ph2_2 tb_ph2 bb_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsb_ph2_3 tb_ph2 bb_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -122,12 +124,14 @@ xcdb_ph2_4 tb_ph2 db_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_ph2_5 tb_ph2 db_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_ph2_6 tb_ph2 db_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_ph2_7 tb_ph2 db_ph2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xstib_ph2 tb_ph2 sn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=8 wp=16
-xstvb_ph2 tb_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xstib_ph2 tb_ph2 sn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_8
+xstvb_ph2 tb_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
 rinb_ph2 inb_ph2 vcm_ph2 1k
-xsbib_ph2 bb_ph2 inb_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsdrb_ph2 db_ph2 refn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=4 wp=8
-xsdvb_ph2 db_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=4 wp=8
+xsbib_ph2 bb_ph2 inb_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsdrb_ph2a db_ph2 refn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xsdrb_ph2b db_ph2 refn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xsdvb_ph2a db_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsdvb_ph2b db_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
 xcnb_ph2_1 wbt_ph2 wbb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph2_2 wbt_ph2 wbb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph2_3 wbt_ph2 wbb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -142,11 +146,11 @@ xcnb_ph2_11 wbt_ph2 wbb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph2_12 wbt_ph2 wbb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph2_13 wbt_ph2 wbb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph2_14 wbt_ph2 wbb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsnbb_ph2 wbb_ph2 op_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsntb_ph2 wbt_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsnib_ph2 wbt_ph2 vcm_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsbs_ph2 ba_ph2 bb_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=8 wp=16
-xsnx_ph2 wab_ph2 wbb_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xsnbb_ph2 wbb_ph2 op_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsntb_ph2 wbt_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsnib_ph2 wbt_ph2 vcm_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xsbs_ph2 ba_ph2 bb_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_8
+xsnx_ph2 wab_ph2 wbb_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
 
 * wire loads
 cwan_ph2 wab_ph2 0 5f
@@ -206,8 +210,8 @@ xcfa_ph1_12 sp_ph1 on_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfa_ph1_13 sp_ph1 on_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfa_ph1_14 sp_ph1 on_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 rdca_ph1 sp_ph1 vcm_ph1 1g
-xsrfa_ph1 sp_ph1 on_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate wn=1 wp=2
-xsrva_ph1 sp_ph1 vcm_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate wn=1 wp=2
+xsrfa_ph1 sp_ph1 on_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate_1
+xsrva_ph1 sp_ph1 vcm_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate_1
 xcsa_ph1_1 ta_ph1 ba_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsa_ph1_2 ta_ph1 ba_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsa_ph1_3 ta_ph1 ba_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -222,12 +226,14 @@ xcda_ph1_4 ta_ph1 da_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_ph1_5 ta_ph1 da_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_ph1_6 ta_ph1 da_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_ph1_7 ta_ph1 da_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xstia_ph1 ta_ph1 sp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=8 wp=16
-xstva_ph1 ta_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xstia_ph1 ta_ph1 sp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_8
+xstva_ph1 ta_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
 rina_ph1 ina_ph1 vcm_ph1 1k
-xsbia_ph1 ba_ph1 ina_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsdra_ph1 da_ph1 refp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=4 wp=8
-xsdva_ph1 da_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=4 wp=8
+xsbia_ph1 ba_ph1 ina_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsdra_ph1a da_ph1 refp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xsdra_ph1b da_ph1 refp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xsdva_ph1a da_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsdva_ph1b da_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
 xcna_ph1_1 wat_ph1 wab_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph1_2 wat_ph1 wab_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph1_3 wat_ph1 wab_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -242,9 +248,9 @@ xcna_ph1_11 wat_ph1 wab_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph1_12 wat_ph1 wab_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph1_13 wat_ph1 wab_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_ph1_14 wat_ph1 wab_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsnba_ph1 wab_ph1 on_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsnta_ph1 wat_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsnia_ph1 wat_ph1 vcm_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xsnba_ph1 wab_ph1 on_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsnta_ph1 wat_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsnia_ph1 wat_ph1 vcm_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
 
 xcfb_ph1_1 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_ph1_2 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -261,8 +267,8 @@ xcfb_ph1_12 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_ph1_13 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_ph1_14 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 rdcb_ph1 sn_ph1 vcm_ph1 1g
-xsrfb_ph1 sn_ph1 op_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate wn=1 wp=2
-xsrvb_ph1 sn_ph1 vcm_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate wn=1 wp=2
+xsrfb_ph1 sn_ph1 op_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate_1
+xsrvb_ph1 sn_ph1 vcm_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate_1
 xcsb_ph1_1 tb_ph1 bb_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsb_ph1_2 tb_ph1 bb_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsb_ph1_3 tb_ph1 bb_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -277,12 +283,14 @@ xcdb_ph1_4 tb_ph1 db_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_ph1_5 tb_ph1 db_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_ph1_6 tb_ph1 db_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_ph1_7 tb_ph1 db_ph1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xstib_ph1 tb_ph1 sn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=8 wp=16
-xstvb_ph1 tb_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xstib_ph1 tb_ph1 sn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_8
+xstvb_ph1 tb_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
 rinb_ph1 inb_ph1 vcm_ph1 1k
-xsbib_ph1 bb_ph1 inb_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsdrb_ph1 db_ph1 refn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=4 wp=8
-xsdvb_ph1 db_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=4 wp=8
+xsbib_ph1 bb_ph1 inb_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsdrb_ph1a db_ph1 refn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xsdrb_ph1b db_ph1 refn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xsdvb_ph1a db_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsdvb_ph1b db_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
 xcnb_ph1_1 wbt_ph1 wbb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph1_2 wbt_ph1 wbb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph1_3 wbt_ph1 wbb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -297,11 +305,11 @@ xcnb_ph1_11 wbt_ph1 wbb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph1_12 wbt_ph1 wbb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph1_13 wbt_ph1 wbb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_ph1_14 wbt_ph1 wbb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsnbb_ph1 wbb_ph1 op_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsntb_ph1 wbt_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsnib_ph1 wbt_ph1 vcm_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsbs_ph1 ba_ph1 bb_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=8 wp=16
-xsnx_ph1 wab_ph1 wbb_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xsnbb_ph1 wbb_ph1 op_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsntb_ph1 wbt_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsnib_ph1 wbt_ph1 vcm_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xsbs_ph1 ba_ph1 bb_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_8
+xsnx_ph1 wab_ph1 wbb_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
 
 * wire loads
 cwan_ph1 wab_ph1 0 5f
@@ -361,8 +369,8 @@ xcfa_rst_12 sp_rst on_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfa_rst_13 sp_rst on_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfa_rst_14 sp_rst on_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 rdca_rst sp_rst vcm_rst 1g
-xsrfa_rst sp_rst on_rst rs_rst rsb_rst vdd_rst 0 tgate wn=1 wp=2
-xsrva_rst sp_rst vcm_rst rs_rst rsb_rst vdd_rst 0 tgate wn=1 wp=2
+xsrfa_rst sp_rst on_rst rs_rst rsb_rst vdd_rst 0 tgate_1
+xsrva_rst sp_rst vcm_rst rs_rst rsb_rst vdd_rst 0 tgate_1
 xcsa_rst_1 ta_rst ba_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsa_rst_2 ta_rst ba_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsa_rst_3 ta_rst ba_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -377,12 +385,14 @@ xcda_rst_4 ta_rst da_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_rst_5 ta_rst da_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_rst_6 ta_rst da_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcda_rst_7 ta_rst da_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xstia_rst ta_rst sp_rst p2_rst p2b_rst vdd_rst 0 tgate wn=8 wp=16
-xstva_rst ta_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
+xstia_rst ta_rst sp_rst p2_rst p2b_rst vdd_rst 0 tgate_8
+xstva_rst ta_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
 rina_rst ina_rst vcm_rst 1k
-xsbia_rst ba_rst ina_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
-xsdra_rst da_rst refp_rst p2_rst p2b_rst vdd_rst 0 tgate wn=4 wp=8
-xsdva_rst da_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=4 wp=8
+xsbia_rst ba_rst ina_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsdra_rsta da_rst refp_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xsdra_rstb da_rst refp_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xsdva_rsta da_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsdva_rstb da_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
 xcna_rst_1 wat_rst wab_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_rst_2 wat_rst wab_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_rst_3 wat_rst wab_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -397,9 +407,9 @@ xcna_rst_11 wat_rst wab_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_rst_12 wat_rst wab_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_rst_13 wat_rst wab_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcna_rst_14 wat_rst wab_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsnba_rst wab_rst on_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
-xsnta_rst wat_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
-xsnia_rst wat_rst vcm_rst p2_rst p2b_rst vdd_rst 0 tgate wn=2 wp=4
+xsnba_rst wab_rst on_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsnta_rst wat_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsnia_rst wat_rst vcm_rst p2_rst p2b_rst vdd_rst 0 tgate_2
 
 xcfb_rst_1 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_rst_2 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -416,8 +426,8 @@ xcfb_rst_12 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_rst_13 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfb_rst_14 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 rdcb_rst sn_rst vcm_rst 1g
-xsrfb_rst sn_rst op_rst rs_rst rsb_rst vdd_rst 0 tgate wn=1 wp=2
-xsrvb_rst sn_rst vcm_rst rs_rst rsb_rst vdd_rst 0 tgate wn=1 wp=2
+xsrfb_rst sn_rst op_rst rs_rst rsb_rst vdd_rst 0 tgate_1
+xsrvb_rst sn_rst vcm_rst rs_rst rsb_rst vdd_rst 0 tgate_1
 xcsb_rst_1 tb_rst bb_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsb_rst_2 tb_rst bb_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsb_rst_3 tb_rst bb_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -432,12 +442,14 @@ xcdb_rst_4 tb_rst db_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_rst_5 tb_rst db_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_rst_6 tb_rst db_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdb_rst_7 tb_rst db_rst sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xstib_rst tb_rst sn_rst p2_rst p2b_rst vdd_rst 0 tgate wn=8 wp=16
-xstvb_rst tb_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
+xstib_rst tb_rst sn_rst p2_rst p2b_rst vdd_rst 0 tgate_8
+xstvb_rst tb_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
 rinb_rst inb_rst vcm_rst 1k
-xsbib_rst bb_rst inb_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
-xsdrb_rst db_rst refn_rst p2_rst p2b_rst vdd_rst 0 tgate wn=4 wp=8
-xsdvb_rst db_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=4 wp=8
+xsbib_rst bb_rst inb_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsdrb_rsta db_rst refn_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xsdrb_rstb db_rst refn_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xsdvb_rsta db_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsdvb_rstb db_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
 xcnb_rst_1 wbt_rst wbb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_rst_2 wbt_rst wbb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_rst_3 wbt_rst wbb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -452,11 +464,11 @@ xcnb_rst_11 wbt_rst wbb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_rst_12 wbt_rst wbb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_rst_13 wbt_rst wbb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcnb_rst_14 wbt_rst wbb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xsnbb_rst wbb_rst op_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
-xsntb_rst wbt_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
-xsnib_rst wbt_rst vcm_rst p2_rst p2b_rst vdd_rst 0 tgate wn=2 wp=4
-xsbs_rst ba_rst bb_rst p2_rst p2b_rst vdd_rst 0 tgate wn=8 wp=16
-xsnx_rst wab_rst wbb_rst p2_rst p2b_rst vdd_rst 0 tgate wn=2 wp=4
+xsnbb_rst wbb_rst op_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsntb_rst wbt_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsnib_rst wbt_rst vcm_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xsbs_rst ba_rst bb_rst p2_rst p2b_rst vdd_rst 0 tgate_8
+xsnx_rst wab_rst wbb_rst p2_rst p2b_rst vdd_rst 0 tgate_2
 
 * wire loads
 cwan_rst wab_rst 0 5f

@@ -42,8 +42,8 @@ xcfa_ph2_5 sp_ph2 on_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfa_ph2_6 sp_ph2 on_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfa_ph2_7 sp_ph2 on_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 rdca_ph2 sp_ph2 vcm_ph2 1g
-xsrfa_ph2 sp_ph2 on_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate wn=1 wp=2
-xsrva_ph2 sp_ph2 vcm_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate wn=1 wp=2
+xsrfa_ph2 sp_ph2 on_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate_1
+xsrva_ph2 sp_ph2 vcm_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate_1
 xcsa_ph2_1 ta_ph2 ba_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsa_ph2_2 ta_ph2 ba_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsa_ph2_3 ta_ph2 ba_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -72,13 +72,13 @@ xcda_ph2_11 ta_ph2 da_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_ph2_12 ta_ph2 da_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_ph2_13 ta_ph2 da_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_ph2_14 ta_ph2 da_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xstia_ph2 ta_ph2 sp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xstva_ph2 ta_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xstia_ph2 ta_ph2 sp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xstva_ph2 ta_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
 * first integrator output
 rina_ph2 ina_ph2 vcm_ph2 1k
-xsbia_ph2 ba_ph2 ina_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsdra_ph2 da_ph2 refp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsdva_ph2 da_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xsbia_ph2 ba_ph2 ina_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsdra_ph2 da_ph2 refp_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xsdva_ph2 da_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
 * quantizer, seven comparator input gates of about 15 fF
 cqa_ph2 on_ph2 0 105f
 
@@ -90,8 +90,8 @@ xcfb_ph2_5 sn_ph2 op_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfb_ph2_6 sn_ph2 op_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfb_ph2_7 sn_ph2 op_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 rdcb_ph2 sn_ph2 vcm_ph2 1g
-xsrfb_ph2 sn_ph2 op_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate wn=1 wp=2
-xsrvb_ph2 sn_ph2 vcm_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate wn=1 wp=2
+xsrfb_ph2 sn_ph2 op_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate_1
+xsrvb_ph2 sn_ph2 vcm_ph2 rs_ph2 rsb_ph2 vdd_ph2 0 tgate_1
 xcsb_ph2_1 tb_ph2 bb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsb_ph2_2 tb_ph2 bb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsb_ph2_3 tb_ph2 bb_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -120,14 +120,14 @@ xcdb_ph2_11 tb_ph2 db_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_ph2_12 tb_ph2 db_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_ph2_13 tb_ph2 db_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_ph2_14 tb_ph2 db_ph2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xstib_ph2 tb_ph2 sn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xstvb_ph2 tb_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xstib_ph2 tb_ph2 sn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xstvb_ph2 tb_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
 rinb_ph2 inb_ph2 vcm_ph2 1k
-xsbib_ph2 bb_ph2 inb_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsdrb_ph2 db_ph2 refn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=2 wp=4
-xsdvb_ph2 db_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xsbib_ph2 bb_ph2 inb_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
+xsdrb_ph2 db_ph2 refn_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
+xsdvb_ph2 db_ph2 vcm_ph2 p1_ph2 p1b_ph2 vdd_ph2 0 tgate_2
 cqb_ph2 op_ph2 0 105f
-xsbs_ph2 ba_ph2 bb_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate wn=2 wp=4
+xsbs_ph2 ba_ph2 bb_ph2 p2_ph2 p2b_ph2 vdd_ph2 0 tgate_2
 
 * wire loads
 cwas_ph2 sp_ph2 0 10f
@@ -178,8 +178,8 @@ xcfa_ph1_5 sp_ph1 on_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfa_ph1_6 sp_ph1 on_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfa_ph1_7 sp_ph1 on_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 rdca_ph1 sp_ph1 vcm_ph1 1g
-xsrfa_ph1 sp_ph1 on_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate wn=1 wp=2
-xsrva_ph1 sp_ph1 vcm_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate wn=1 wp=2
+xsrfa_ph1 sp_ph1 on_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate_1
+xsrva_ph1 sp_ph1 vcm_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate_1
 xcsa_ph1_1 ta_ph1 ba_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsa_ph1_2 ta_ph1 ba_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsa_ph1_3 ta_ph1 ba_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -208,12 +208,12 @@ xcda_ph1_11 ta_ph1 da_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_ph1_12 ta_ph1 da_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_ph1_13 ta_ph1 da_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_ph1_14 ta_ph1 da_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xstia_ph1 ta_ph1 sp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xstva_ph1 ta_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xstia_ph1 ta_ph1 sp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xstva_ph1 ta_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
 rina_ph1 ina_ph1 vcm_ph1 1k
-xsbia_ph1 ba_ph1 ina_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsdra_ph1 da_ph1 refp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsdva_ph1 da_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xsbia_ph1 ba_ph1 ina_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsdra_ph1 da_ph1 refp_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xsdva_ph1 da_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
 cqa_ph1 on_ph1 0 105f
 
 xcfb_ph1_1 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -224,8 +224,8 @@ xcfb_ph1_5 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfb_ph1_6 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfb_ph1_7 sn_ph1 op_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 rdcb_ph1 sn_ph1 vcm_ph1 1g
-xsrfb_ph1 sn_ph1 op_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate wn=1 wp=2
-xsrvb_ph1 sn_ph1 vcm_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate wn=1 wp=2
+xsrfb_ph1 sn_ph1 op_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate_1
+xsrvb_ph1 sn_ph1 vcm_ph1 rs_ph1 rsb_ph1 vdd_ph1 0 tgate_1
 xcsb_ph1_1 tb_ph1 bb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsb_ph1_2 tb_ph1 bb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsb_ph1_3 tb_ph1 bb_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -254,14 +254,14 @@ xcdb_ph1_11 tb_ph1 db_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_ph1_12 tb_ph1 db_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_ph1_13 tb_ph1 db_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_ph1_14 tb_ph1 db_ph1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xstib_ph1 tb_ph1 sn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xstvb_ph1 tb_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xstib_ph1 tb_ph1 sn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xstvb_ph1 tb_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
 rinb_ph1 inb_ph1 vcm_ph1 1k
-xsbib_ph1 bb_ph1 inb_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsdrb_ph1 db_ph1 refn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=2 wp=4
-xsdvb_ph1 db_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xsbib_ph1 bb_ph1 inb_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
+xsdrb_ph1 db_ph1 refn_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
+xsdvb_ph1 db_ph1 vcm_ph1 p1_ph1 p1b_ph1 vdd_ph1 0 tgate_2
 cqb_ph1 op_ph1 0 105f
-xsbs_ph1 ba_ph1 bb_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate wn=2 wp=4
+xsbs_ph1 ba_ph1 bb_ph1 p2_ph1 p2b_ph1 vdd_ph1 0 tgate_2
 
 * wire loads
 cwas_ph1 sp_ph1 0 10f
@@ -312,8 +312,8 @@ xcfa_rst_5 sp_rst on_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfa_rst_6 sp_rst on_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfa_rst_7 sp_rst on_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 rdca_rst sp_rst vcm_rst 1g
-xsrfa_rst sp_rst on_rst rs_rst rsb_rst vdd_rst 0 tgate wn=1 wp=2
-xsrva_rst sp_rst vcm_rst rs_rst rsb_rst vdd_rst 0 tgate wn=1 wp=2
+xsrfa_rst sp_rst on_rst rs_rst rsb_rst vdd_rst 0 tgate_1
+xsrva_rst sp_rst vcm_rst rs_rst rsb_rst vdd_rst 0 tgate_1
 xcsa_rst_1 ta_rst ba_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsa_rst_2 ta_rst ba_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsa_rst_3 ta_rst ba_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -342,12 +342,12 @@ xcda_rst_11 ta_rst da_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_rst_12 ta_rst da_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_rst_13 ta_rst da_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcda_rst_14 ta_rst da_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xstia_rst ta_rst sp_rst p2_rst p2b_rst vdd_rst 0 tgate wn=2 wp=4
-xstva_rst ta_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
+xstia_rst ta_rst sp_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xstva_rst ta_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
 rina_rst ina_rst vcm_rst 1k
-xsbia_rst ba_rst ina_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
-xsdra_rst da_rst refp_rst p2_rst p2b_rst vdd_rst 0 tgate wn=2 wp=4
-xsdva_rst da_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
+xsbia_rst ba_rst ina_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsdra_rst da_rst refp_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xsdva_rst da_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
 cqa_rst on_rst 0 105f
 
 xcfb_rst_1 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -358,8 +358,8 @@ xcfb_rst_5 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfb_rst_6 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfb_rst_7 sn_rst op_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 rdcb_rst sn_rst vcm_rst 1g
-xsrfb_rst sn_rst op_rst rs_rst rsb_rst vdd_rst 0 tgate wn=1 wp=2
-xsrvb_rst sn_rst vcm_rst rs_rst rsb_rst vdd_rst 0 tgate wn=1 wp=2
+xsrfb_rst sn_rst op_rst rs_rst rsb_rst vdd_rst 0 tgate_1
+xsrvb_rst sn_rst vcm_rst rs_rst rsb_rst vdd_rst 0 tgate_1
 xcsb_rst_1 tb_rst bb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsb_rst_2 tb_rst bb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcsb_rst_3 tb_rst bb_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -388,14 +388,14 @@ xcdb_rst_11 tb_rst db_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_rst_12 tb_rst db_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_rst_13 tb_rst db_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdb_rst_14 tb_rst db_rst sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xstib_rst tb_rst sn_rst p2_rst p2b_rst vdd_rst 0 tgate wn=2 wp=4
-xstvb_rst tb_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
+xstib_rst tb_rst sn_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xstvb_rst tb_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
 rinb_rst inb_rst vcm_rst 1k
-xsbib_rst bb_rst inb_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
-xsdrb_rst db_rst refn_rst p2_rst p2b_rst vdd_rst 0 tgate wn=2 wp=4
-xsdvb_rst db_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate wn=2 wp=4
+xsbib_rst bb_rst inb_rst p1_rst p1b_rst vdd_rst 0 tgate_2
+xsdrb_rst db_rst refn_rst p2_rst p2b_rst vdd_rst 0 tgate_2
+xsdvb_rst db_rst vcm_rst p1_rst p1b_rst vdd_rst 0 tgate_2
 cqb_rst op_rst 0 105f
-xsbs_rst ba_rst bb_rst p2_rst p2b_rst vdd_rst 0 tgate wn=2 wp=4
+xsbs_rst ba_rst bb_rst p2_rst p2b_rst vdd_rst 0 tgate_2
 
 * wire loads
 cwas_rst sp_rst 0 10f

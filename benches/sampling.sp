@@ -1,5 +1,4 @@
 first integrator input sampling
-.include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 
 * supply and references, each behind its source impedance

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and reviewed again later from the
 specification and the plan alone. Each row is a failing case that was shown for the plan, what was changed, and
-the row, test or run that covers it now. Severity is high where a row of the specification would be missed
+the row, test or run that covers it now. Rows 13 to 20 answer rows 10 to 18 of the design review of the
+architecture plan (its second round and its findings from the runs of the first landing), and each names
+the review row that it answers. Severity is high where a row of the specification would be missed
 silently, and medium where a margin or a check was missing.
 
 .. list-table::
@@ -113,7 +115,7 @@ silently, and medium where a margin or a check was missing.
        supply ramp; a circuit that ends away from the running state fails the bench.
      - startup bench; tests startup-1 to startup-3 in tests/measure.test.
    * - 13
-     - at ss_hot with the +0.25 FS input the loop bench read -1.57% FS in one run and -3.43% FS in another run
+     - (review rows 10 and 14) at ss_hot with the +0.25 FS input the loop bench read -1.57% FS in one run and -3.43% FS in another run
        of the same transient: thermometer bits changed between the strobe and phi2, the DAC fed back codes
        that no comparator had decided, and both integrators saturated; the model could not have agreed
        with such a run within 1% FS.
@@ -124,16 +126,21 @@ silently, and medium where a margin or a check was missing.
        thermometer in phi2 differs from the decision read 30 ns after the strobe.
      - the project's row loop_slips at every corner; tests slips-1 to slips-5 in tests/measure.test;
        ``make -j2 review-saved-nodes`` runs the loop bench at ss_hot twice, with six more saved nodes in
-       the second run: @SAVED@
+       the second run. Both runs read +0.0714% FS with no slip and no missing code, a difference of 0.0000%
+       FS against the 0.3% FS allowed (doc/records/review-saved-nodes-fewer.txt and
+       review-saved-nodes-more.txt, schematic, run before the parameterised switch gave way to the
+       fixed-size switch cells)
    * - 14
-     - planted faults rerun their row at every corner, so a circuit fault aimed at the loop bench would take
+     - (review row 11) planted faults rerun their row at every corner, so a circuit fault aimed at the loop bench would take
        CI past an hour.
      - medium
      - no fault reruns the loop bench; the swapped tap pair stays a make target.
-     - the wall time of CI is in doc/records/ci-time.txt; no fault entry exists yet (each one waits for its
-       part, listed in signoff/pending), so CI time with every fault planted is not measured yet.
+     - the two planted faults are aimed at short checks: ota2_nulling_shorted reruns the ota2_ac deck
+       (row ota2_hold_pm) and cf1_top_plate_open reruns LVS of integ1; the wall time of CI with both
+       configurations and both faults is in doc/records/ci-time.txt. The model and logic faults wait for
+       their parts, listed in signoff/pending.
    * - 15
-     - the seed-1 draw of the DAC units would follow the netlist's order, so an extracted or renumbered
+     - (review row 12) the seed-1 draw of the DAC units would follow the netlist's order, so an extracted or renumbered
        netlist draws again, and a charge measured with mismatch on and multiplied by a draw counts the
        mismatch twice.
      - medium
@@ -141,14 +148,16 @@ silently, and medium where a margin or a check was missing.
        generator, keyed by the unit's name and scaled by the kit's sigma for its area.
      - not built yet: listed in signoff/pending under model and dac1_extracted_charge.
    * - 16
-     - layout keys alone leave the command benches on the schematic integ1, which once drawn has lost its
+     - (review row 13) layout keys alone leave the command benches on the schematic integ1, which once drawn has lost its
        wire loads, and the noise bench reads Cs1 and Cdac1 from the schematic file.
      - medium
      - integ1 is listed with its layout in every command bench that uses it, and those benches read their
        capacitors from the netlist that signoff gives them and fail if integ1 is not the extracted one.
-     - not built yet: listed in signoff/pending under layout.
+     - lib/spice.tcl (spice::extracted, which every whole-modulator bench and the noise bench call) and
+       tests extracted-1 to extracted-5 in tests/spice.test; integ1 is listed with its layout in
+       signoff/jersigma.toml, and the noise bench takes Cs1 and Cdac1 from the extracted integ1.
    * - 17
-     - the loop bench released rst 2.25 clocks after the start while start-up takes 9 to 11 us, so the
+     - (review row 15) the loop bench released rst 2.25 clocks after the start while start-up takes 9 to 11 us, so the
        common modes were still falling during the first clocks of conversion; at ss_hot the release at
        0.25 clock also fell within a few ns of the first strobe.
      - medium
@@ -156,7 +165,7 @@ silently, and medium where a margin or a check was missing.
        it 0.1 clock into phi1, ahead of the strobe at every corner.
      - loop and overload benches; row startup (9.18 us at tt in a ``signoff sim`` run of the start-up bench).
    * - 18
-     - with trapezoidal integration and 20 ns steps the references behind their 500 ohm ring from step to
+     - (review row 16) with trapezoidal integration and 20 ns steps the references behind their 500 ohm ring from step to
        step through phi2, by about 3.7 mV on vrefp, which no circuit does.
      - medium
      - gear in every whole-circuit and integrator transient: lib/spice.tcl for the whole-modulator benches,
@@ -166,13 +175,13 @@ silently, and medium where a margin or a check was missing.
        468 of the 479 time steps in phi2 after 20 us, by up to 8.9 mV, and with gear on 9 of 630, by up to
        1.0 mV; with trtol = 1 neither turned by more than 0.12 mV. The benches run gear with trtol = 2.
    * - 19
-     - no bench showed that the loop recovers once both integrators saturate.
+     - (review row 17) no bench showed that the loop recovers once both integrators saturate.
      - medium
      - the overload bench drives 1.25 FS for 16 clocks, then +0.25 FS, and takes the mean code over 32 clocks
        from the 16th clock after the step back.
      - the project's row overload_recovery at every corner: @OVERLOAD@
    * - 20
-     - a 2048-clock -3 dBFS sine at 937.5 Hz on the schematic at tt gave 66.6 dB SNDR over 0 to 5 kHz with
+     - (review row 18) a 2048-clock -3 dBFS sine at 937.5 Hz on the schematic at tt gave 66.6 dB SNDR over 0 to 5 kHz with
        gear, against 90.0 dB for the ideal loop on the same record, with the error in a few episodes.
      - high
      - the episodes were the slips of row 13; the spectrum is taken again; the model with its noise off must

@@ -516,3 +516,138 @@ proc measure::ideal_loop {inputs} {
     }
     return $codes
 }
+
+# threshold of one comparator from its decisions on a rising ramp: the split that the fewest decisions
+# contradict, midway between the inputs on either side; returns the threshold and that count
+proc measure::trip_point {inputs decisions} {
+    set count [llength $inputs]
+    if {$count < 2 || $count != [llength $decisions]} {
+        error "measure: trip point needs as many decisions as inputs, at least two ([llength $inputs] and [llength $decisions])"
+    }
+    foreach d $decisions {
+        if {$d ne "0" && $d ne "1"} { error "measure: decision '$d' is neither 0 nor 1" }
+    }
+    set misfits [llength [lsearch -all -exact $decisions 0]]
+    set best $misfits
+    set split 0
+    for {set k 0} {$k < $count} {incr k} {
+        if {[lindex $decisions $k]} { incr misfits } else { incr misfits -1 }
+        if {$misfits < $best} {
+            set best $misfits
+            set split [expr {$k + 1}]
+        }
+    }
+    if {$split == 0 || $split == $count} {
+        error "measure: no crossing inside the ramp from [lindex $inputs 0] to [lindex $inputs end]"
+    }
+    set trip [expr {([lindex $inputs [expr {$split - 1}]] + [lindex $inputs $split]) / 2.0}]
+    return [list $trip $best]
+}
+
+# dac charges
+
+# steps, patterns and injected hold one entry a clock: the change of a feedback capacitor's voltage over
+# the clock, the thermometer bits in force, and 1 where a known charge was added beside the dac
+proc measure::check_clocks {steps patterns injected} {
+    set count [llength $steps]
+    if {$count < 3 || [llength $patterns] != $count || [llength $injected] != $count} {
+        error "measure: need as many patterns and injection flags as steps, at least three ([llength $steps], [llength $patterns], [llength $injected])"
+    }
+    set width [llength [lindex $patterns 0]]
+    foreach step $steps pattern $patterns flag $injected {
+        if {![number $step]} {
+            error "measure: step '$step' is not a number"
+        }
+        if {$width == 0 || [llength $pattern] != $width} {
+            error "measure: pattern '$pattern' does not have the [llength [lindex $patterns 0]] bits of the first"
+        }
+        foreach bit [concat $pattern $flag] {
+            if {$bit ne "0" && $bit ne "1"} {
+                error "measure: '$bit' in pattern '$pattern' or its injection flag is neither 0 nor 1"
+            }
+        }
+    }
+}
+
+# step of the known charge: its clock's step against the mean of its two neighbours, which must carry
+# the same pattern and no charge of their own, so that a linear drift of the other charges cancels
+proc measure::known_step {steps patterns injected} {
+    check_clocks $steps $patterns $injected
+    set found {}
+    for {set k 0} {$k < [llength $steps]} {incr k} {
+        if {![lindex $injected $k]} continue
+        set before [expr {$k - 1}]
+        set after [expr {$k + 1}]
+        if {$before < 0 || $after >= [llength $steps] || [lindex $injected $before] || [lindex $injected $after]
+                || [lindex $patterns $before] ne [lindex $patterns $k] || [lindex $patterns $after] ne [lindex $patterns $k]} {
+            error "measure: the known charge in clock $k lacks a neighbour on each side with its pattern and no charge"
+        }
+        lappend found [expr {[lindex $steps $k] - ([lindex $steps $before] + [lindex $steps $after]) / 2.0}]
+    }
+    if {[llength $found] == 0} {
+        error "measure: no clock carries the known charge"
+    }
+    set step [expr {[tcl::mathop::+ {*}$found] / double([llength $found])}]
+    if {$step == 0} {
+        error "measure: the known charge leaves no step"
+    }
+    return $step
+}
+
+# charge of each bit, in the unit and sense of the known charge. A clock whose pattern differs from the
+# one before in a single bit, neither of them carrying the known charge, changes the step by twice that
+# bit's charge. The turns on and off of a bit are averaged, so that a linear drift of the rest cancels.
+proc measure::bit_charges {steps patterns injected charge} {
+    if {![number $charge] || $charge == 0} {
+        error "measure: the known charge '$charge' is no number other than zero"
+    }
+    set known [known_step $steps $patterns $injected]
+    set width [llength [lindex $patterns 0]]
+    set turns [lrepeat $width {{} {}}]
+    for {set k 1} {$k < [llength $steps]} {incr k} {
+        if {[lindex $injected $k] || [lindex $injected $k-1]} continue
+        set changed {}
+        for {set bit 0} {$bit < $width} {incr bit} {
+            if {[lindex $patterns $k $bit] != [lindex $patterns $k-1 $bit]} { lappend changed $bit }
+        }
+        if {[llength $changed] != 1} continue
+        set bit [lindex $changed 0]
+        set change [expr {([lindex $steps $k] - [lindex $steps $k-1]) / 2.0}]
+        if {[lindex $patterns $k $bit]} {
+            lset turns $bit 0 [concat [lindex $turns $bit 0] $change]
+        } else {
+            lset turns $bit 1 [concat [lindex $turns $bit 1] [expr {-$change}]]
+        }
+    }
+    set charges {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lassign [lindex $turns $bit] ons offs
+        if {[llength $ons] == 0 || [llength $offs] == 0} {
+            error "measure: bit $bit is not turned both on and off on its own"
+        }
+        set mean [expr {([tcl::mathop::+ {*}$ons] / double([llength $ons]) + [tcl::mathop::+ {*}$offs] / double([llength $offs])) / 2.0}]
+        lappend charges [expr {$charge * $mean / $known}]
+    }
+    return $charges
+}
+
+# mean of the values and the largest deviation of one from it, in percent of the mean
+proc measure::spread_pct {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to compare"
+    }
+    foreach value $values {
+        if {![number $value]} {
+            error "measure: value '$value' is not a number"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {$mean == 0} {
+        error "measure: a mean of zero leaves no relative spread"
+    }
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value - $mean))}]
+    }
+    return [list $mean [expr {100.0 * $largest / abs($mean)}]]
+}

@@ -13,14 +13,46 @@ proc spice::env {name} {
     return $::env($name)
 }
 
-# the header and the cells come from signoff; blocks above the leaf cells come from spice/
+# the header and the cells come from signoff, integ1 among them as drawn and extracted; blocks above
+# the leaf cells come from spice/
 proc spice::preamble {blocks} {
     variable root
+    extracted integ1
     set lines [list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
     foreach block $blocks {
         lappend lines ".include [file join $root spice $block.spice]"
     }
     return [join $lines \n]
+}
+
+# body of a cell in signoff's netlist; the extracted netlist is flat and carries wiring capacitance,
+# where the schematic calls the project's own subcircuits and has none
+proc spice::extracted {cell} {
+    set path [env SIGNOFF_NETLIST]
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set body {}
+    set inside 0
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set inside 1 }
+        if {$inside} { lappend body $line }
+        if {$inside && [regexp -nocase {^\.ends} $line]} { break }
+    }
+    if {$body eq {}} {
+        error "spice: $path holds no $cell; list it in the bench's cells"
+    }
+    set calls 0
+    set wiring 0
+    foreach line $body {
+        regsub {\s[;$].*$} $line {} line
+        if {[regexp -nocase {^x\S*\s.*\s(ota1|ota2|cmfb|tgate_\d+)\s*$} $line]} { incr calls }
+        if {[regexp -nocase {^c\S*\s+\S+\s+\S+\s+\S+} $line]} { incr wiring }
+    }
+    if {$calls > 0 || $wiring == 0} {
+        error "spice: the $cell in $path is not the extracted one ($calls subcircuit calls, $wiring wiring capacitors)"
+    }
+    return [join $body \n]
 }
 
 # runs one deck in the bench's folder and returns its log; any ngspice error voids the run
@@ -127,7 +159,7 @@ proc spice::options {} {
 proc spice::modulator {title vdd stop body control} {
     variable period
     set count [expr {int(ceil($stop / $period))}]
-    return [join [list $title [preamble {integ1 integ2 quantizer jersigma}] $body [references] [clock $vdd] \
+    return [join [list $title [preamble {integ2 quantizer jersigma}] $body [references] [clock $vdd] \
         [instance] [output_loads] [strobe_breakpoints 0 $period $count [strobe_delay $vdd]] [options] \
         .control $control .endc .end] \n]
 }
@@ -145,7 +177,7 @@ proc spice::strobe_delay {vdd} {
     if {[dict exists $delays $vdd]} {
         return [dict get $delays $vdd]
     }
-    set deck [string map [list @PREAMBLE@ [preamble {integ1 integ2 quantizer jersigma}] @VDD@ $vdd \
+    set deck [string map [list @PREAMBLE@ [preamble {integ2 quantizer jersigma}] @VDD@ $vdd \
         @CLOCK@ [clock $vdd] @REFERENCES@ [references] @ZERO@ [zero_input] @INSTANCE@ [instance] \
         @LOADS@ [output_loads] @OPTIONS@ [options]] {strobe delay
 @PREAMBLE@

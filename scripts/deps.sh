@@ -6,11 +6,13 @@ command -v tclsh >/dev/null || missing+=(tcl)
 command -v make >/dev/null || missing+=(make)
 command -v ngspice >/dev/null || missing+=(ngspice)
 command -v rsync >/dev/null || missing+=(rsync)
+command -v magic >/dev/null || missing+=(magic)
+command -v netgen >/dev/null || missing+=(netgen-lvs)
+command -v klayout >/dev/null || missing+=(klayout)
 if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
-command -v gnuplot >/dev/null || missing+=(gnuplot-nox)
 if ! echo 'package require tcltest; exit 0' | tclsh >/dev/null 2>&1; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib

@@ -7,8 +7,8 @@ shift 2
 copy=build/faults/$name
 rm -rf "$copy"
 mkdir -p "$copy"
-git ls-files -z | xargs -0 cp --parents -t "$copy"
-(cd "$copy" && patch -p1 < "$OLDPWD/$patch_file") || exit 1
+git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy"
+(cd "$copy" && patch -p1 < "$OLDPWD/$patch_file" && make layout) || exit 1
 out=doc/records/$name.txt
 {
     echo "Recorded by 'make $name' on $(date -u +%Y-%m-%d): $patch_file applied to a copy of the project."

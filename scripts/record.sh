@@ -7,7 +7,7 @@ shift
 out=doc/records/$name.txt
 runs=build/records/$name
 {
-    echo "Recorded by 'make $name' on $(date -u +%Y-%m-%d), schematic netlists unless a line says otherwise."
+    echo "Recorded by 'make $name' on $(date -u +%Y-%m-%d); signoff's 'Schematic of' line names the cells that ran from their schematics, and the drawn cells not named there ran extracted."
     echo "Command: $* --out $runs"
     echo
 } > "$out"

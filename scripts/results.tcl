@@ -1,5 +1,7 @@
 # writes the results table of README.md and doc/datasheet.md from the spec/values.csv of signoff runs
-# usage: tclsh scripts/results.tcl "run description" RUN_FOLDER ...
+# usage: tclsh scripts/results.tcl "run description" RUN_FOLDER[=NETLISTS] ...
+# where NETLISTS, if given, replaces what signoff says of a run's netlists; a later folder's figure
+# replaces an earlier one's
 package require csv
 
 set description [lindex $argv 0]
@@ -33,7 +35,9 @@ foreach file {signoff/jersigma.limits.toml signoff/jersigma.toml} {
 }
 
 set figures {}
-foreach folder $folders {
+foreach argument $folders {
+    set label {}
+    if {![regexp {^([^=]+)=(.+)$} $argument -> folder label]} { set folder $argument }
     set values [file join $folder spec values.csv]
     if {![file readable $values]} {
         error "results: no $values"
@@ -43,7 +47,8 @@ foreach folder $folders {
     while {[gets $fh line] >= 0} {
         lassign [csv::split $line] name where value unit netlist
         dict set figures $name $where $value
-        dict set sources $name $netlist
+        if {$netlist eq "layout"} { set netlist extracted }
+        dict set sources $name [expr {$label eq {} ? $netlist : $label}]
     }
     close $fh
 }

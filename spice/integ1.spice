@@ -63,92 +63,68 @@ xcdn5_0 tpn dn5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdn6_0 tpn dn6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * phase 1: bottom plates to the input, top plates to vcm (opens first), dac units to vcm
-xsip inp bpp p1 p1b vdd vss tgate wn=2 wp=4 ; <= 8 kohm at ss_cold over 0.4 to 1.4 v
-xsin inn bpn p1 p1b vdd vss tgate wn=2 wp=4 ; <= 8 kohm at ss_cold over 0.4 to 1.4 v
-xstp tpp vcm p1e p1eb vdd vss tgate wn=2 wp=4 ; <= 8 kohm at the top-plate level
-xstn tpn vcm p1e p1eb vdd vss tgate wn=2 wp=4 ; <= 8 kohm at the top-plate level
-xsdcp0 dp0 vcm p1 p1b vdd vss tgate wn=1 wp=2 ; 200 ff unit settles in a few ns at 15 kohm
-xsdcp1 dp1 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp2 dp2 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp3 dp3 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp4 dp4 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp5 dp5 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp6 dp6 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn0 dn0 vcm p1 p1b vdd vss tgate wn=1 wp=2 ; 200 ff unit settles in a few ns at 15 kohm
-xsdcn1 dn1 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn2 dn2 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn3 dn3 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn4 dn4 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn5 dn5 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn6 dn6 vcm p1 p1b vdd vss tgate wn=1 wp=2
+xsip inp bpp p1 p1b vdd vss tgate_2 ; <= 8 kohm at ss_cold over 0.4 to 1.4 v
+xsin inn bpn p1 p1b vdd vss tgate_2 ; <= 8 kohm at ss_cold over 0.4 to 1.4 v
+xstp tpp vcm p1e p1eb vdd vss tgate_2 ; <= 8 kohm at the top-plate level
+xstn tpn vcm p1e p1eb vdd vss tgate_2 ; <= 8 kohm at the top-plate level
+xsdcp0 dp0 vcm p1 p1b vdd vss tgate_1 ; 200 ff unit settles in a few ns at 15 kohm
+xsdcp1 dp1 vcm p1 p1b vdd vss tgate_1
+xsdcp2 dp2 vcm p1 p1b vdd vss tgate_1
+xsdcp3 dp3 vcm p1 p1b vdd vss tgate_1
+xsdcp4 dp4 vcm p1 p1b vdd vss tgate_1
+xsdcp5 dp5 vcm p1 p1b vdd vss tgate_1
+xsdcp6 dp6 vcm p1 p1b vdd vss tgate_1
+xsdcn0 dn0 vcm p1 p1b vdd vss tgate_1 ; 200 ff unit settles in a few ns at 15 kohm
+xsdcn1 dn1 vcm p1 p1b vdd vss tgate_1
+xsdcn2 dn2 vcm p1 p1b vdd vss tgate_1
+xsdcn3 dn3 vcm p1 p1b vdd vss tgate_1
+xsdcn4 dn4 vcm p1 p1b vdd vss tgate_1
+xsdcn5 dn5 vcm p1 p1b vdd vss tgate_1
+xsdcn6 dn6 vcm p1 p1b vdd vss tgate_1
 
 * phase 2: bottom plates shorted so the input common mode carries no charge, top plates to the summing nodes
-xssh bpp bpn p2 p2b vdd vss tgate wn=8 wp=16 ; <= 2 kohm in the integration path
-xsvp tpp sp p2 p2b vdd vss tgate wn=8 wp=16 ; <= 2 kohm in the integration path
-xsvn tpn sn p2 p2b vdd vss tgate wn=8 wp=16 ; <= 2 kohm in the integration path
+xssh bpp bpn p2 p2b vdd vss tgate_8 ; <= 2 kohm in the integration path
+xsvp tpp sp p2 p2b vdd vss tgate_8 ; <= 2 kohm in the integration path
+xsvn tpn sn p2 p2b vdd vss tgate_8 ; <= 2 kohm in the integration path
 
 * phase 2: dac units to the references, the n side crossed
-xsrpp0 dp0 vrefp selp0 selpb0 vdd vss tgate wn=2 wp=4 ; <= 2 kohm at either reference
-xsrpn0 dp0 vrefn seln0 selnb0 vdd vss tgate wn=2 wp=4
-xsrnp0 dn0 vrefn selp0 selpb0 vdd vss tgate wn=2 wp=4
-xsrnn0 dn0 vrefp seln0 selnb0 vdd vss tgate wn=2 wp=4
-xsrpp1 dp1 vrefp selp1 selpb1 vdd vss tgate wn=2 wp=4
-xsrpn1 dp1 vrefn seln1 selnb1 vdd vss tgate wn=2 wp=4
-xsrnp1 dn1 vrefn selp1 selpb1 vdd vss tgate wn=2 wp=4
-xsrnn1 dn1 vrefp seln1 selnb1 vdd vss tgate wn=2 wp=4
-xsrpp2 dp2 vrefp selp2 selpb2 vdd vss tgate wn=2 wp=4
-xsrpn2 dp2 vrefn seln2 selnb2 vdd vss tgate wn=2 wp=4
-xsrnp2 dn2 vrefn selp2 selpb2 vdd vss tgate wn=2 wp=4
-xsrnn2 dn2 vrefp seln2 selnb2 vdd vss tgate wn=2 wp=4
-xsrpp3 dp3 vrefp selp3 selpb3 vdd vss tgate wn=2 wp=4
-xsrpn3 dp3 vrefn seln3 selnb3 vdd vss tgate wn=2 wp=4
-xsrnp3 dn3 vrefn selp3 selpb3 vdd vss tgate wn=2 wp=4
-xsrnn3 dn3 vrefp seln3 selnb3 vdd vss tgate wn=2 wp=4
-xsrpp4 dp4 vrefp selp4 selpb4 vdd vss tgate wn=2 wp=4
-xsrpn4 dp4 vrefn seln4 selnb4 vdd vss tgate wn=2 wp=4
-xsrnp4 dn4 vrefn selp4 selpb4 vdd vss tgate wn=2 wp=4
-xsrnn4 dn4 vrefp seln4 selnb4 vdd vss tgate wn=2 wp=4
-xsrpp5 dp5 vrefp selp5 selpb5 vdd vss tgate wn=2 wp=4
-xsrpn5 dp5 vrefn seln5 selnb5 vdd vss tgate wn=2 wp=4
-xsrnp5 dn5 vrefn selp5 selpb5 vdd vss tgate wn=2 wp=4
-xsrnn5 dn5 vrefp seln5 selnb5 vdd vss tgate wn=2 wp=4
-xsrpp6 dp6 vrefp selp6 selpb6 vdd vss tgate wn=2 wp=4
-xsrpn6 dp6 vrefn seln6 selnb6 vdd vss tgate wn=2 wp=4
-xsrnp6 dn6 vrefn selp6 selpb6 vdd vss tgate wn=2 wp=4
-xsrnn6 dn6 vrefp seln6 selnb6 vdd vss tgate wn=2 wp=4
+xsrpp0 dp0 vrefp selp0 selpb0 vdd vss tgate_2 ; <= 2 kohm at either reference
+xsrpn0 dp0 vrefn seln0 selnb0 vdd vss tgate_2
+xsrnp0 dn0 vrefn selp0 selpb0 vdd vss tgate_2
+xsrnn0 dn0 vrefp seln0 selnb0 vdd vss tgate_2
+xsrpp1 dp1 vrefp selp1 selpb1 vdd vss tgate_2
+xsrpn1 dp1 vrefn seln1 selnb1 vdd vss tgate_2
+xsrnp1 dn1 vrefn selp1 selpb1 vdd vss tgate_2
+xsrnn1 dn1 vrefp seln1 selnb1 vdd vss tgate_2
+xsrpp2 dp2 vrefp selp2 selpb2 vdd vss tgate_2
+xsrpn2 dp2 vrefn seln2 selnb2 vdd vss tgate_2
+xsrnp2 dn2 vrefn selp2 selpb2 vdd vss tgate_2
+xsrnn2 dn2 vrefp seln2 selnb2 vdd vss tgate_2
+xsrpp3 dp3 vrefp selp3 selpb3 vdd vss tgate_2
+xsrpn3 dp3 vrefn seln3 selnb3 vdd vss tgate_2
+xsrnp3 dn3 vrefn selp3 selpb3 vdd vss tgate_2
+xsrnn3 dn3 vrefp seln3 selnb3 vdd vss tgate_2
+xsrpp4 dp4 vrefp selp4 selpb4 vdd vss tgate_2
+xsrpn4 dp4 vrefn seln4 selnb4 vdd vss tgate_2
+xsrnp4 dn4 vrefn selp4 selpb4 vdd vss tgate_2
+xsrnn4 dn4 vrefp seln4 selnb4 vdd vss tgate_2
+xsrpp5 dp5 vrefp selp5 selpb5 vdd vss tgate_2
+xsrpn5 dp5 vrefn seln5 selnb5 vdd vss tgate_2
+xsrnp5 dn5 vrefn selp5 selpb5 vdd vss tgate_2
+xsrnn5 dn5 vrefp seln5 selnb5 vdd vss tgate_2
+xsrpp6 dp6 vrefp selp6 selpb6 vdd vss tgate_2
+xsrpn6 dp6 vrefn seln6 selnb6 vdd vss tgate_2
+xsrnp6 dn6 vrefn selp6 selpb6 vdd vss tgate_2
+xsrnn6 dn6 vrefp seln6 selnb6 vdd vss tgate_2
 
 * reset: feedback capacitors shorted, summing nodes tied to the top-plate level
-xsrfp sp outp rs rsb vdd vss tgate wn=1 wp=2 ; only static in reset
-xsrfn sn outn rs rsb vdd vss tgate wn=1 wp=2
-xsrvp sp vcm rs rsb vdd vss tgate wn=1 wp=2
-xsrvn sn vcm rs rsb vdd vss tgate wn=1 wp=2
+xsrfp sp outp rs rsb vdd vss tgate_1 ; only static in reset
+xsrfn sn outn rs rsb vdd vss tgate_1
+xsrvp sp vcm rs rsb vdd vss tgate_1
+xsrvn sn vcm rs rsb vdd vss tgate_1
 
 * amplifier and its common-mode feedback; the p-side summing node is the inverting input
 xota sn sp outp outn cmc vb ibn vdd vss ota1
 xcm outp outn vcm vb cmc c1 c1b c2 c2b vdd vss cmfb
 
-* wire loads
-* mim bottom plates on met3 add about 0.04 fF/um2 to substrate, plus routing
-cwbp bpp vss 38.0f
-cwtp tpp vss 20.0f
-cwsp sp vss 10.0f
-cwop outp vss 66.0f
-cwdp0 dp0 vss 7.0f
-cwdp1 dp1 vss 7.0f
-cwdp2 dp2 vss 7.0f
-cwdp3 dp3 vss 7.0f
-cwdp4 dp4 vss 7.0f
-cwdp5 dp5 vss 7.0f
-cwdp6 dp6 vss 7.0f
-cwbn bpn vss 38.0f
-cwtn tpn vss 20.0f
-cwsn sn vss 10.0f
-cwon outn vss 66.0f
-cwdn0 dn0 vss 7.0f
-cwdn1 dn1 vss 7.0f
-cwdn2 dn2 vss 7.0f
-cwdn3 dn3 vss 7.0f
-cwdn4 dn4 vss 7.0f
-cwdn5 dn5 vss 7.0f
-cwdn6 dn6 vss 7.0f
 .ends

@@ -77,65 +77,65 @@ xcdn6_0 tpn dn6 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcdn6_1 tpn dn6 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * phase 1: bottom plates to the input, top plates to vcm (opens first), dac units to vcm
-xsip inp bpp p1 p1b vdd vss tgate wn=1 wp=2 ; 373 ff settles from v1 in tens of ns
-xsin inn bpn p1 p1b vdd vss tgate wn=1 wp=2 ; 373 ff settles from v1 in tens of ns
-xstp tpp vcm p1e p1eb vdd vss tgate wn=1 wp=2 ; 15 kohm on a 0.75 pf top node
-xstn tpn vcm p1e p1eb vdd vss tgate wn=1 wp=2 ; 15 kohm on a 0.75 pf top node
-xsdcp0 dp0 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp1 dp1 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp2 dp2 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp3 dp3 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp4 dp4 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp5 dp5 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcp6 dp6 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn0 dn0 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn1 dn1 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn2 dn2 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn3 dn3 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn4 dn4 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn5 dn5 vcm p1 p1b vdd vss tgate wn=1 wp=2
-xsdcn6 dn6 vcm p1 p1b vdd vss tgate wn=1 wp=2
+xsip inp bpp p1 p1b vdd vss tgate_1 ; 373 ff settles from v1 in tens of ns
+xsin inn bpn p1 p1b vdd vss tgate_1 ; 373 ff settles from v1 in tens of ns
+xstp tpp vcm p1e p1eb vdd vss tgate_1 ; 15 kohm on a 0.75 pf top node
+xstn tpn vcm p1e p1eb vdd vss tgate_1 ; 15 kohm on a 0.75 pf top node
+xsdcp0 dp0 vcm p1 p1b vdd vss tgate_1
+xsdcp1 dp1 vcm p1 p1b vdd vss tgate_1
+xsdcp2 dp2 vcm p1 p1b vdd vss tgate_1
+xsdcp3 dp3 vcm p1 p1b vdd vss tgate_1
+xsdcp4 dp4 vcm p1 p1b vdd vss tgate_1
+xsdcp5 dp5 vcm p1 p1b vdd vss tgate_1
+xsdcp6 dp6 vcm p1 p1b vdd vss tgate_1
+xsdcn0 dn0 vcm p1 p1b vdd vss tgate_1
+xsdcn1 dn1 vcm p1 p1b vdd vss tgate_1
+xsdcn2 dn2 vcm p1 p1b vdd vss tgate_1
+xsdcn3 dn3 vcm p1 p1b vdd vss tgate_1
+xsdcn4 dn4 vcm p1 p1b vdd vss tgate_1
+xsdcn5 dn5 vcm p1 p1b vdd vss tgate_1
+xsdcn6 dn6 vcm p1 p1b vdd vss tgate_1
 
 * phase 2: bottom plates shorted so the input common mode carries no charge, top plates to the summing nodes
-xssh bpp bpn p2 p2b vdd vss tgate wn=2 wp=4 ; about 4 kohm, tau near 3 ns
-xsvp tpp sp p2 p2b vdd vss tgate wn=2 wp=4 ; about 4 kohm, tau near 3 ns
-xsvn tpn sn p2 p2b vdd vss tgate wn=2 wp=4 ; about 4 kohm, tau near 3 ns
+xssh bpp bpn p2 p2b vdd vss tgate_2 ; about 4 kohm, tau near 3 ns
+xsvp tpp sp p2 p2b vdd vss tgate_2 ; about 4 kohm, tau near 3 ns
+xsvn tpn sn p2 p2b vdd vss tgate_2 ; about 4 kohm, tau near 3 ns
 
 * phase 2: dac units to the references, the n side crossed
-xsrpp0 dp0 vrefp selp0 selpb0 vdd vss tgate wn=1 wp=2 ; 53 ff unit
-xsrpn0 dp0 vrefn seln0 selnb0 vdd vss tgate wn=1 wp=2
-xsrnp0 dn0 vrefn selp0 selpb0 vdd vss tgate wn=1 wp=2
-xsrnn0 dn0 vrefp seln0 selnb0 vdd vss tgate wn=1 wp=2
-xsrpp1 dp1 vrefp selp1 selpb1 vdd vss tgate wn=1 wp=2
-xsrpn1 dp1 vrefn seln1 selnb1 vdd vss tgate wn=1 wp=2
-xsrnp1 dn1 vrefn selp1 selpb1 vdd vss tgate wn=1 wp=2
-xsrnn1 dn1 vrefp seln1 selnb1 vdd vss tgate wn=1 wp=2
-xsrpp2 dp2 vrefp selp2 selpb2 vdd vss tgate wn=1 wp=2
-xsrpn2 dp2 vrefn seln2 selnb2 vdd vss tgate wn=1 wp=2
-xsrnp2 dn2 vrefn selp2 selpb2 vdd vss tgate wn=1 wp=2
-xsrnn2 dn2 vrefp seln2 selnb2 vdd vss tgate wn=1 wp=2
-xsrpp3 dp3 vrefp selp3 selpb3 vdd vss tgate wn=1 wp=2
-xsrpn3 dp3 vrefn seln3 selnb3 vdd vss tgate wn=1 wp=2
-xsrnp3 dn3 vrefn selp3 selpb3 vdd vss tgate wn=1 wp=2
-xsrnn3 dn3 vrefp seln3 selnb3 vdd vss tgate wn=1 wp=2
-xsrpp4 dp4 vrefp selp4 selpb4 vdd vss tgate wn=1 wp=2
-xsrpn4 dp4 vrefn seln4 selnb4 vdd vss tgate wn=1 wp=2
-xsrnp4 dn4 vrefn selp4 selpb4 vdd vss tgate wn=1 wp=2
-xsrnn4 dn4 vrefp seln4 selnb4 vdd vss tgate wn=1 wp=2
-xsrpp5 dp5 vrefp selp5 selpb5 vdd vss tgate wn=1 wp=2
-xsrpn5 dp5 vrefn seln5 selnb5 vdd vss tgate wn=1 wp=2
-xsrnp5 dn5 vrefn selp5 selpb5 vdd vss tgate wn=1 wp=2
-xsrnn5 dn5 vrefp seln5 selnb5 vdd vss tgate wn=1 wp=2
-xsrpp6 dp6 vrefp selp6 selpb6 vdd vss tgate wn=1 wp=2
-xsrpn6 dp6 vrefn seln6 selnb6 vdd vss tgate wn=1 wp=2
-xsrnp6 dn6 vrefn selp6 selpb6 vdd vss tgate wn=1 wp=2
-xsrnn6 dn6 vrefp seln6 selnb6 vdd vss tgate wn=1 wp=2
+xsrpp0 dp0 vrefp selp0 selpb0 vdd vss tgate_1 ; 53 ff unit
+xsrpn0 dp0 vrefn seln0 selnb0 vdd vss tgate_1
+xsrnp0 dn0 vrefn selp0 selpb0 vdd vss tgate_1
+xsrnn0 dn0 vrefp seln0 selnb0 vdd vss tgate_1
+xsrpp1 dp1 vrefp selp1 selpb1 vdd vss tgate_1
+xsrpn1 dp1 vrefn seln1 selnb1 vdd vss tgate_1
+xsrnp1 dn1 vrefn selp1 selpb1 vdd vss tgate_1
+xsrnn1 dn1 vrefp seln1 selnb1 vdd vss tgate_1
+xsrpp2 dp2 vrefp selp2 selpb2 vdd vss tgate_1
+xsrpn2 dp2 vrefn seln2 selnb2 vdd vss tgate_1
+xsrnp2 dn2 vrefn selp2 selpb2 vdd vss tgate_1
+xsrnn2 dn2 vrefp seln2 selnb2 vdd vss tgate_1
+xsrpp3 dp3 vrefp selp3 selpb3 vdd vss tgate_1
+xsrpn3 dp3 vrefn seln3 selnb3 vdd vss tgate_1
+xsrnp3 dn3 vrefn selp3 selpb3 vdd vss tgate_1
+xsrnn3 dn3 vrefp seln3 selnb3 vdd vss tgate_1
+xsrpp4 dp4 vrefp selp4 selpb4 vdd vss tgate_1
+xsrpn4 dp4 vrefn seln4 selnb4 vdd vss tgate_1
+xsrnp4 dn4 vrefn selp4 selpb4 vdd vss tgate_1
+xsrnn4 dn4 vrefp seln4 selnb4 vdd vss tgate_1
+xsrpp5 dp5 vrefp selp5 selpb5 vdd vss tgate_1
+xsrpn5 dp5 vrefn seln5 selnb5 vdd vss tgate_1
+xsrnp5 dn5 vrefn selp5 selpb5 vdd vss tgate_1
+xsrnn5 dn5 vrefp seln5 selnb5 vdd vss tgate_1
+xsrpp6 dp6 vrefp selp6 selpb6 vdd vss tgate_1
+xsrpn6 dp6 vrefn seln6 selnb6 vdd vss tgate_1
+xsrnp6 dn6 vrefn selp6 selpb6 vdd vss tgate_1
+xsrnn6 dn6 vrefp seln6 selnb6 vdd vss tgate_1
 
 * reset: feedback capacitors shorted, summing nodes tied to the top-plate level
-xsrfp sp outp rs rsb vdd vss tgate wn=1 wp=2 ; only static in reset
-xsrfn sn outn rs rsb vdd vss tgate wn=1 wp=2
-xsrvp sp vcm rs rsb vdd vss tgate wn=1 wp=2
-xsrvn sn vcm rs rsb vdd vss tgate wn=1 wp=2
+xsrfp sp outp rs rsb vdd vss tgate_1 ; only static in reset
+xsrfn sn outn rs rsb vdd vss tgate_1
+xsrvp sp vcm rs rsb vdd vss tgate_1
+xsrvn sn vcm rs rsb vdd vss tgate_1
 
 * amplifier and its common-mode feedback; the p-side summing node is the inverting input
 xota sn sp outp outn cmc vb ibn vdd vss ota2

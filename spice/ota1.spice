@@ -27,15 +27,4 @@ xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.6 pF, 5 MHz crossove
 
 * common-mode control
 xcmf cmc vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ halves the common-mode loop gain
-
-* wire loads
-cwtail tail vss 2f
-cwfp firstp vss 5f
-cwfn firstn vss 5f
-cwzp zp vss 20f
-cwzn zn vss 20f
-cwop outp vss 10f
-cwon outn vss 10f
-cwpb pbias vss 2f
-cwvb vb vss 5f
 .ends

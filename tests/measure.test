@@ -456,4 +456,100 @@ test ideal-3 {a garbled or missing input fails} -body {
     list [catch {measure::ideal_loop {0.1 x 0.2}} message] $message [catch {measure::ideal_loop {}} message] $message
 } -result {1 {measure: input 'x' is not a number} 1 {measure: the ideal loop has no inputs}}
 
+# comparator trip points
+
+test trip-1 {a clean step gives the midpoint of the two inputs around it and no misfit} -body {
+    measure::trip_point {-0.010 -0.008 -0.006 -0.004 -0.002} {0 0 0 1 1}
+} -result {-0.005 0}
+
+test trip-2 {one contrary decision on either side is counted and leaves the threshold} -body {
+    list [measure::trip_point {1 2 3 4 5 6 7 8} {0 1 0 0 1 1 1 1}] [measure::trip_point {1 2 3 4 5 6 7 8} {0 0 0 0 1 1 0 1}]
+} -result {{4.5 1} {4.5 1}}
+
+test trip-3 {the threshold follows the decisions, not the middle of the ramp} -body {
+    list [lindex [measure::trip_point {0 1 2 3 4 5 6 7 8 9} {0 1 1 1 1 1 1 1 1 1}] 0] \
+        [lindex [measure::trip_point {0 1 2 3 4 5 6 7 8 9} {0 0 0 0 0 0 0 0 1 1}] 0]
+} -result {0.5 7.5}
+
+test trip-4 {a ramp that never crosses fails} -body {
+    list [catch {measure::trip_point {1 2 3} {1 1 1}} message] [catch {measure::trip_point {1 2 3} {0 0 0}} message] $message
+} -result {1 1 {measure: no crossing inside the ramp from 1 to 3}}
+
+test trip-5 {unequal lists or a garbled decision fail} -body {
+    list [catch {measure::trip_point {1 2 3} {0 1}} message] [catch {measure::trip_point {1 2 3} {0 x 1}} message] $message
+} -result {1 1 {measure: decision 'x' is neither 0 nor 1}}
+
+# dac charges
+
+# a window of three or four bits that turns one bit a clock, with the known charge in the middle of three
+# clocks of one pattern; a clock steps by the charges over a feedback capacitor of 2.88 pf, plus an
+# offset and a drift
+proc dac_clocks {charges known drift} {
+    set patterns {}
+    set injected {}
+    for {set k 0} {$k <= 14} {incr k} {
+        set first [expr {($k + 1) / 2}]
+        set bits [lrepeat 7 0]
+        for {set i 0} {$i < 4 - $k % 2} {incr i} { lset bits [expr {($first + $i) % 7}] 1 }
+        lappend patterns $bits
+        lappend injected 0
+        if {$k == 8} {
+            lappend patterns $bits $bits
+            lappend injected 1 0
+        }
+    }
+    set steps {}
+    foreach bits $patterns flag $injected {
+        set charge [expr {3.0 + $flag * $known}]
+        foreach bit $bits q $charges { set charge [expr {$charge + (2 * $bit - 1) * $q}] }
+        lappend steps [expr {$charge / 2880.0 + $drift * [llength $steps]}]
+    }
+    return [list $steps $patterns $injected]
+}
+
+set dac_charges {80.0 80.5 79.2 81.0 79.9 80.3 79.6}
+
+test dac-1 {the charges of a drifting record come back in the known charge's sense} -body {
+    lassign [dac_clocks $dac_charges -160.0 2e-4] steps patterns injected
+    set charges [measure::bit_charges $steps $patterns $injected -160.0]
+    lmap q $charges expected $dac_charges { near $q $expected 1e-9 }
+} -result {1 1 1 1 1 1 1}
+
+test dac-2 {the known step is the known charge over the capacitor, and a response of the other sign gives the same charges} -body {
+    lassign [dac_clocks $dac_charges -160.0 2e-4] steps patterns injected
+    set known [measure::known_step $steps $patterns $injected]
+    set mirrored [lmap step $steps { expr {-$step} }]
+    set charges [measure::bit_charges $mirrored $patterns $injected -160.0]
+    list [near $known [expr {-160.0 / 2880}] 1e-9] {*}[lmap q $charges expected $dac_charges { near $q $expected 1e-9 }]
+} -result {1 1 1 1 1 1 1 1}
+
+test dac-3 {a bit turned only one way, or a known charge without its neighbours or absent, fails} -body {
+    lassign [dac_clocks $dac_charges -160.0 0] steps patterns injected
+    set result {}
+    catch {measure::bit_charges [lrange $steps 0 end-1] [lrange $patterns 0 end-1] [lrange $injected 0 end-1] -160.0} message
+    lappend result $message
+    set moved [lreplace $injected 9 10 0 1]
+    catch {measure::bit_charges $steps $patterns $moved -160.0} message
+    lappend result $message
+    catch {measure::bit_charges $steps $patterns [lrepeat [llength $steps] 0] -160.0} message
+    lappend result $message
+} -result {{measure: bit 3 is not turned both on and off on its own} {measure: the known charge in clock 10 lacks a neighbour on each side with its pattern and no charge} {measure: no clock carries the known charge}}
+
+test dac-4 {a garbled step, bit, length or known charge fails} -body {
+    lassign [dac_clocks $dac_charges -160.0 0] steps patterns injected
+    lmap arguments [list [list [lreplace $steps 3 3 nan] $patterns $injected -160.0] \
+        [list $steps [lreplace $patterns 2 2 {1 1 2 0 0 0 0}] $injected -160.0] \
+        [list $steps [lreplace $patterns 2 2 {1 1 1 0 0 0}] $injected -160.0] \
+        [list [lrange $steps 1 end] $patterns $injected -160.0] \
+        [list $steps $patterns $injected 0]] {
+        catch {measure::bit_charges {*}$arguments} message
+        set message
+    }
+} -match glob -result {{*step 'nan' is not a number} {*'2' in pattern*neither 0 nor 1} {*does not have the 7 bits*} {*need as many patterns*} {*known charge '0'*}}
+
+test spread-1 {mean and largest deviation in percent; an empty or garbled list fails} -body {
+    list [measure::spread_pct {1 2 3}] [measure::spread_pct {-80 -80}] \
+        [catch {measure::spread_pct {}} message] $message [catch {measure::spread_pct {1 x}} message] $message
+} -result {{2.0 50.0} {-80.0 0.0} 1 {measure: no values to compare} 1 {measure: value 'x' is not a number}}
+
 cleanupTests

@@ -1,0 +1,3 @@
+source [file join [file dirname [info script]] tgate.tcl]
+tgate tgate_2 2
+quit -noprompt

@@ -1,0 +1,5 @@
+.subckt tgate_2 a b en enb vdd vss
+* low-vt pair because at ss, 1.62 V, -40 C standard devices have no overdrive near mid-rail
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends

@@ -80,7 +80,16 @@ the project's own benches. Only a last line of `SIGNOFF PASS` is signed off. Unt
 reason. CI prints that list before the run.
 
 `signoff/jersigma.limits.toml` is the project's copy of the locked limits, and `signoff/jersigma.toml`
-holds the implementation: cells, benches and settings. The corners are tt (1.80 V, 27 C), ss_cold
+holds the implementation: cells, benches and settings. `signoff/integ1.toml` judges the drawn first
+integrator (kind analog): DRC in the kit's KLayout deck and in Magic, LVS, extraction (capacitance only),
+and the two rows that the specification names on the extracted netlist, ota1_gain and integ1_settling, from
+the locked signoff/integ1.limits.toml.
+
+Planted faults are [[fault]] entries that signoff applies to a copy of the project and expects a check to
+catch: tests/faults/ota2_nulling_shorted.patch (both Miller capacitors of ota2 on the first-stage outputs,
+caught by the row ota2_hold_pm) in signoff/jersigma.toml, and tests/faults/cf1_top_plate_open.patch (one
+Cf1 unit's top plate left off the summing node in the integ1 layout script, caught by LVS) in
+signoff/integ1.toml. The corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at
 ss and low at ff.
 
@@ -94,6 +103,11 @@ ss and low at ff.
 | loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision |
 | overload | Tcl command bench | 1.25 FS for 16 clocks, then +0.25 FS: the DC error of the mean code over 32 clocks from the 16th clock after the step back |
 | startup | Tcl command bench | settling of bias and both output common modes after a fast and a slow supply ramp, against the running state |
+
+The drawn cells (tgate_1, tgate_2, tgate_8, ota1, cmfb and integ1) carry their layout keys in both
+configurations, so every bench simulates them as extracted, without the estimated wire loads that the
+undrawn blocks keep. The command benches that use integ1 list it among their cells and stop unless the
+integ1 in their netlist is the extracted one; the noise bench reads Cs1 and Cdac1 from that netlist.
 
 The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum) and the block
 benches of the designers (quantizer_check, clockgen_check, bias_check) are in the same configuration, and
@@ -109,12 +123,13 @@ doc/notes/latch-slips-long-steps.md).
 
 ## Use
 
-Two commands do all the set-up on a fresh machine; they install tcl, tcllib and ngspice where missing.
+Two commands do all the set-up on a fresh machine; they install tcl, tcllib, ngspice, Magic, Netgen and KLayout where missing.
 
 | command | what it does |
 |---|---|
 | `make sim` | the loop bench at tt: the whole modulator on transistors, printing its figures (about 20 minutes on one core) |
-| `make test` | what CI runs: the measurement tests, the pending list, and `signoff run` on each configuration in signoff/ |
+| `make layout` | the drawn cells from their scripts in layout/ into build/layout (seconds) |
+| `make test` | what CI runs: the measurement tests, the pending list, the layout, and `signoff run` on each configuration in signoff/ |
 
 | target | record |
 |---|---|
@@ -122,18 +137,24 @@ Two commands do all the set-up on a fresh machine; they install tcl, tcllib and 
 | `make review-reset`, `review-sampling`, `review-cm`, `review-ota2-swing`, `review-offset`, `review-runtime` | doc/records/NAME.txt |
 | `make review-spectrum` | 2048 clocks of a -3 dBFS sine at 937.5 Hz at tt: SNDR over 0 to 5 kHz against the ideal loop on the same record, in doc/records/review-spectrum.txt (about four hours) |
 | `make -j2 review-saved-nodes` | two loop runs at ss_hot that differ only in their saved nodes, in doc/records/review-saved-nodes-fewer.txt and -more.txt |
+| `make review-crossings` | each block's shortest bench at ff 1.98 V -40 C, ff 1.62 V 85 C (`--at`), and at ss 1.62 V -40 C with resistors and capacitors low and ff 1.98 V 85 C with them high (review/crossings.toml), in doc/records/review-crossings-*.txt |
+| `make review-mismatch` | 30 fixed-seed mismatch samples at tt of the ota1 input offset and of each comparator's trip point (review/mismatch.toml), in doc/records/review-mismatch.txt |
+| `make review-trip-corners` | the same two benches without mismatch at every corner, for the model, in doc/records/review-trip-corners.txt |
 | `make fault-swapped-tap-pair` | tests/faults/swapped_tap_pair.patch applied to a copy, loop bench at tt, in doc/records/ |
 | `make plots` | the datasheet's curves in doc/plots/ |
+| `make layout-png` | doc/plots/integ1-layout.png from the drawn integ1 |
 
 ## Contents
 
 | folder | content |
 |---|---|
 | spice/ | one block a file, hand-written SPICE |
+| layout/ | one Magic Tcl script for each drawn cell, on the kit's device generators |
 | benches/ | ngspice decks, the Tcl command benches and post scripts |
 | lib/ | the Tcl measurement procedures and the ngspice runner of the command benches |
 | tests/ | tests of the measurement code (tests/all.tcl), their cases, and the planted faults |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
+| signoff/ | sign-off configurations, the copy of the locked limits, and the pending list |
+| review/ | configurations of the review runs that CI does not run (crossings, mismatch) |
 | doc/ | datasheet, design review, design notes, recorded runs and plots |
 | scripts/ | set-up, records, plots and the results table |
 

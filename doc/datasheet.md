@@ -40,6 +40,10 @@ While rst is high the clock generator holds phi1, the feedback capacitors are sh
 nodes are tied to vcm. The common-mode feedback runs on its own free-running phases, c1 and c2, so that
 it keeps the outputs at vcm during reset too.
 
+rst must stay high for at least 20 us after the supply, the references and the clock are up, the start-up
+limit, so that the bias and both output common modes have settled before conversion starts. The benches
+hold it for 13 clocks (20.3 us) and release it 0.1 clock into a phi1, ahead of that phi1's strobe.
+
 ## Capacitors and noise
 
 | capacitor | per side | built from |
@@ -127,6 +131,35 @@ falls 4.2 to 9.2 ns ahead of p1, and the strobe rises 202 ns (ff_hot) to 494 ns 
 the clockgen_check bench (schematic, 2026-12-23). The bias generator gives 1.10 uA at tt, 0.76 uA at ss_cold and 1.55 uA at ff_hot
 on each output. The comparators decide within 2 ns, and their offset is about 20 mV (one sigma, ten
 fixed-seed copies at tt), above the 20 mV at three sigma that the plan aimed for.
+
+## Layout
+
+![the drawn first integrator](plots/integ1-layout.png)
+
+The first integrator is drawn whole in Magic, each cell by its own Tcl script in layout/ on the kit's device
+generators. The 56 capacitor units of 10 x 10 um (per side 7 Cs1, 7 DAC1 and 14 Cf1) form one array of 8
+columns and 7 rows inside a ring of 34 dummy units with both plates on vss. Each group's p and n units are
+placed point-symmetrically about the array's centre, and every row holds one DAC1 unit of each side. Each
+column carries one top-plate net on met5 (sp, sn, tpp, tpn, tpp, tpn, sp, sn), and each unit reaches it by
+its own met4 strap and via. The bottom plates run on met2 under the rows, and the DAC1 bottom-plate wires
+cross the top-plate tracks only at right angles. The DAC1 switches stand in one column of rows on the left,
+and the integration-path switches in a mirrored row under the array, with the three tgate_8 in the middle,
+above ota1, which is turned so that its inputs face the summing-node wires. The input pair of ota1 is in
+common centroid (ABBA over BAAB, four units of two fingers each side) with dummies at the row ends, and the
+loads and output stages are mirrored about the same axis.
+
+| cell | size | wiring capacitance |
+|---|---|---|
+| integ1 | 168.0 x 177.3 um | 2693 fF |
+| ota1 | 60.0 x 38.4 um | 226 fF |
+| cmfb | 25.2 x 19.7 um | 124 fF |
+| tgate_1, tgate_2, tgate_8 | 2.4, 3.0 and 6.8 um wide, 6.85 um tall | 5.1, 7.0 and 17.3 fF |
+
+Every cell passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS.
+In the extraction (capacitance only) the two summing nodes couple by 13.7 fF and carry 221.7 and 218.8 fF
+to everything else, and the top-plate nets tpp and tpn carry 188.0 and 188.4 fF. The bottom-plate nets are
+not balanced yet (266.6 fF on bpp, 246.7 fF on bpn), because every DAC1 switch is on the left edge. The
+figures come from a signoff run of signoff/integ1.toml on 2026-12-23, and the sizes from the scripts.
 
 ## Changes from the published design
 
