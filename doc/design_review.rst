@@ -62,9 +62,11 @@ silently, and medium where a margin or a check was missing.
        the DC test with three mismatch samples is the typical-corner row.
      - rows loop_codes (no code missing at any corner) and loop_dc_mismatch (three samples at tt, at most
        0.21% FS); ``make fault-swapped-tap-pair`` applies tests/faults/swapped_tap_pair.patch to a copy and
-       runs the loop bench at tt, recorded in doc/records/fault-swapped-tap-pair.txt. The row did not
-       catch it: with comparator 5 at -0.457 V it shares its threshold with comparator 1, their offsets
-       differ, and code 2 still occurred once in the sine. This case stays open in signoff/pending.
+       runs the loop bench at tt. In a run on the schematic the row did not catch it: with comparator 5
+       at -0.457 V it shares its threshold with comparator 1, their offsets differ, and code 2 still
+       occurred once in the sine. The record of that run was cut short, and doc/records/
+       fault-swapped-tap-pair.txt holds only its header until the target is run again with the extracted
+       integ1. This case stays open in signoff/pending.
    * - 6
      - the CI schedule did not close with 13 to 14 whole-circuit transients.
      - high
@@ -179,12 +181,46 @@ silently, and medium where a margin or a check was missing.
      - medium
      - the overload bench drives 1.25 FS for 16 clocks, then +0.25 FS, and takes the mean code over 32 clocks
        from the 16th clock after the step back.
-     - the project's row overload_recovery at every corner: @OVERLOAD@
+     - the project's row overload_recovery at every corner: in the CI run of the drawn design (extracted
+       integ1, other blocks schematic) the mean code was back at 0.0000% FS at tt (v2 peak 1.82 V in
+       overload) and 0.4464% FS at ss_cold (1.62 V); ss_hot and ff_hot had not run when this was written.
+       One-off runs of an earlier 64-clock form of the bench on the schematic, not kept as records,
+       recovered within 9 to 11 clocks at every corner
    * - 20
      - (review row 18) a 2048-clock -3 dBFS sine at 937.5 Hz on the schematic at tt gave 66.6 dB SNDR over 0 to 5 kHz with
        gear, against 90.0 dB for the ideal loop on the same record, with the error in a few episodes.
      - high
-     - the episodes were the slips of row 13; the spectrum is taken again; the model with its noise off must
-       later give the transistor figure within 3 dB.
-     - ``make review-spectrum``: @SPECTRUM@; the comparison with the model waits for the model, listed in
-       signoff/pending as spectrum_model.
+     - the slips of row 13, now counted and at zero in every loop run, are the suspected cause, but no new
+       spectrum shows it yet; the outer trip points of row 22, up to 19 mV inside their thresholds with
+       a few contradicting decisions, are a second candidate. The model with its noise off must later give
+       the transistor figure within 3 dB.
+     - ``make review-spectrum`` (spectrum bench, 2048 clocks at tt, about four hours of one core) has not
+       completed a run: the last one was stopped after three hours so that CI had the cores. Listed in
+       signoff/pending as spectrum_record, and the comparison with the model as spectrum_model.
+   * - 21
+     - the blocks were run only at the four corners of the specification, so a block that stops working
+       where process, supply, temperature and the passives cross would go unseen.
+     - medium
+     - each block's shortest bench runs once at four crossings: ff at 1.98 V and -40 C, ff at 1.62 V and
+       85 C, ss at 1.62 V and -40 C with resistors and capacitors low, and ff at 1.98 V and 85 C with them
+       high (review/crossings.toml, outside signoff/ so that CI does not run it).
+     - ``make review-crossings`` (schematic, doc/records/review-crossings-*.txt): every row that these benches
+       bear is met at all four crossings (least figures: ota1 gain 72.4 dB, integ1 settling at most 345.7
+       ns, phase margins at least 58.6 degrees), the bias starts at each, the ota1 saturation margin is at
+       least 211 mV, and the sampling residual is at most 0.0034%. quantizer_check reports 16 to 24 code
+       errors of 524 there, as at tt, where its test inputs 20 mV from the nominal thresholds meet trip points up
+       to 19 mV inside them (row 22). No block needed mending.
+   * - 22
+     - the model needs the comparators' real trip points and the spread of the ota1 and comparator
+       offsets, which no bench measured.
+     - medium
+     - a trip-point bench ramps 160 mV across each nominal threshold at the loop's strobe rate and an ota1
+       offset bench closes ota1 in unity gain; both run with 30 fixed-seed mismatch samples at tt and
+       without mismatch at every corner. The comparator offsets miss the plan's aim, listed in
+       signoff/pending as comparator_offset; the loop shapes them like quantization noise and the model
+       will carry the measured trip points (doc/notes/comparator-trip-points.md).
+     - ``make review-mismatch`` (doc/records/review-mismatch.txt): ota1 offset sigma 1.75 mV, comparator
+       offset sigma 18.1 to 24.3 mV; ``make review-trip-corners`` (doc/records/review-trip-corners.txt):
+       the outer trip points lie 13 to 19 mV inside the loaded ladder's thresholds at tt, ss_hot and
+       ff_hot, while at ss_cold comparator 0 lies 12.6 mV outside and comparator 6 within 1.4 mV; tests
+       trip-1 to trip-5 in tests/measure.test.

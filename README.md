@@ -67,9 +67,25 @@ built yet (see signoff/pending).
 | flow_slack_fast | at least 0 ns | not run | - | - | - | no figure |
 <!-- /results -->
 
+The rows that the specification names on the extracted netlist come from signoff/integ1.toml, which ended
+SIGNOFF PASS in the CI run of 2026-12-23 on a clean clone of the drawn first integrator: DRC, LVS and
+extraction of the six drawn cells, both rows at every corner on the extracted netlists, and the planted
+layout fault caught by LVS.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | from |
+|---|---|---|---|---|---|---|
+| ota1_gain | at least 60 dB | 72.42 | 71.55 | 72.18 | 71.70 | extracted |
+| integ1_settling | at most 700 ns | 378.8 | 543.8 | 391.4 | 248.5 | extracted |
+
+The table above it is from the CI run before the first integrator was drawn, on the schematic. The CI run
+of the drawn design had not finished its loop benches when these figures were written (see
+doc/records/ci-time.txt).
+
 The noise rows are taken at 85 C at each corner's process and supply, and they are estimates from .noise,
-since ngspice has no periodic noise analysis. The DC error at ss_hot (-1.57% FS) is the figure closest to
-its limit. The datasheet (doc/datasheet.md) has the block figures, the noise budget and the changes from
+since ngspice has no periodic noise analysis. The DC error at ss_hot in the schematic table (-1.57% FS)
+came from thermometer bits that changed between the strobe and phi2 (doc/notes/latch-slips-long-steps.md);
+with the benches on gear and trtol = 2, two loop runs at ss_hot on the schematic read +0.0714% FS with no
+slip (doc/records/review-saved-nodes-fewer.txt and -more.txt). The datasheet (doc/datasheet.md) has the block figures, the noise budget and the changes from
 the published design.
 
 ## Sign-off
@@ -127,7 +143,7 @@ Two commands do all the set-up on a fresh machine; they install tcl, tcllib, ngs
 
 | command | what it does |
 |---|---|
-| `make sim` | the loop bench at tt: the whole modulator on transistors, printing its figures (about 20 minutes on one core) |
+| `make sim` | the loop bench at tt: the whole modulator on transistors with the extracted integ1, printing its figures (more than an hour of one core) |
 | `make layout` | the drawn cells from their scripts in layout/ into build/layout (seconds) |
 | `make test` | what CI runs: the measurement tests, the pending list, the layout, and `signoff run` on each configuration in signoff/ |
 

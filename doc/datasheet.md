@@ -111,6 +111,20 @@ built yet (see signoff/pending).
 | flow_slack_fast | at least 0 ns | not run | - | - | - | no figure |
 <!-- /results -->
 
+The rows that the specification names on the extracted netlist come from signoff/integ1.toml, which ended
+SIGNOFF PASS in the CI run of 2026-12-23 on a clean clone of the drawn first integrator: DRC, LVS and
+extraction of the six drawn cells, both rows at every corner on the extracted netlists, and the planted
+layout fault caught by LVS.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | from |
+|---|---|---|---|---|---|---|
+| ota1_gain | at least 60 dB | 72.42 | 71.55 | 72.18 | 71.70 | extracted |
+| integ1_settling | at most 700 ns | 378.8 | 543.8 | 391.4 | 248.5 | extracted |
+
+The table above it is from the CI run before the first integrator was drawn, on the schematic. The CI run
+of the drawn design had not finished its loop benches when these figures were written (see
+doc/records/ci-time.txt).
+
 ## Blocks
 
 Schematic figures from `signoff sim` runs of each bench at each corner, 2026-12-23.
@@ -129,8 +143,15 @@ Schematic figures from `signoff sim` runs of each bench at each corner, 2026-12-
 The clock generator gives a non-overlap of 16.3 ns at tt, 25.6 ns at ss_cold and 12.2 ns at ff_hot, p1e
 falls 4.2 to 9.2 ns ahead of p1, and the strobe rises 202 ns (ff_hot) to 494 ns (ss_cold) after p1, from
 the clockgen_check bench (schematic, 2026-12-23). The bias generator gives 1.10 uA at tt, 0.76 uA at ss_cold and 1.55 uA at ff_hot
-on each output. The comparators decide within 2 ns, and their offset is about 20 mV (one sigma, ten
-fixed-seed copies at tt), above the 20 mV at three sigma that the plan aimed for.
+on each output. The comparators decide within 2 ns. Without mismatch their trip points at tt lie at
+-664.7, -444.1, -223.6, +1.0, +223.6, +444.1 and +664.7 mV, up to 19 mV inside the loaded ladder's
+thresholds, and over 30 fixed-seed mismatch samples at tt their offsets have a sigma of 18.1 to 24.3 mV,
+above the 20 mV at three sigma that the plan aimed for (make review-mismatch and make review-trip-corners,
+schematic). The ota1 input offset over the same samples has a sigma of 1.75 mV.
+
+Each DAC1 unit of the extracted integ1 delivers 86.53 to 87.11 fC in one phi2 at tt with mismatch off,
+86.78 fC on average, and the bits of one side differ from that mean by at most 0.39% (make
+review-dac1-charge, extracted integ1 with its subcells, other blocks schematic).
 
 ## Layout
 

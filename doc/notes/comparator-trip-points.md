@@ -11,7 +11,7 @@ contradicting decisions too (measure::trip_point, tests trip-1 to trip-5).
 Without mismatch at tt the seven trip points lie at -664.7, -444.1, -223.6, +1.0, +223.6, +444.1 and
 +664.7 mV, 3.1% inside the loaded ladder's thresholds, with three contradicting decisions in all (a
 ``signoff sim`` run of review/mismatch.toml, schematic). The same inward shift, about 20 mV at the outer
-levels, is why the designers' quantizer_check bench, whose test inputs sit 20 mV from the nominal
+levels, is the likely reason why the designers' quantizer_check bench, whose test inputs sit 20 mV from the nominal
 thresholds, reports 18 of 524 code errors at tt. Its cause is not established. The loop shapes a
 threshold error like quantization noise, and every loop row is met, so the model will take the measured
 trip points rather than the ladder's.
