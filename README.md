@@ -125,10 +125,12 @@ configurations, so every bench simulates them as extracted, without the estimate
 undrawn blocks keep. The command benches that use integ1 list it among their cells and stop unless the
 integ1 in their netlist is the extracted one; the noise bench reads Cs1 and Cdac1 from that netlist.
 
-The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum) and the block
+The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum, and dac1_charge,
+which prints the charge of each DAC1 bit in the extracted integ1 for the model) and the block
 benches of the designers (quantizer_check, clockgen_check, bias_check) are in the same configuration, and
-no row reads them. The rows loop_slips and overload_recovery are the project's own, in signoff/jersigma.toml
-beside the locked rows.
+no row reads them. review/mismatch.toml adds ota1_offset (ota1 in unity gain, its input offset) and
+trip_points (the seven comparator trip points on a ramp at the loop's strobe rate). The rows loop_slips
+and overload_recovery are the project's own, in signoff/jersigma.toml beside the locked rows.
 
 Every whole-modulator bench builds its deck through lib/spice.tcl. It holds rst for 13 clocks, longer than
 the start-up limit, and releases it early in phi1. It forces short time steps through each comparator
