@@ -182,8 +182,9 @@ silently, and medium where a margin or a check was missing.
      - the overload bench drives 1.25 FS for 16 clocks, then +0.25 FS, and takes the mean code over 32 clocks
        from the 16th clock after the step back.
      - the project's row overload_recovery at every corner: in the CI run of the drawn design (extracted
-       integ1, other blocks schematic) the mean code was back at 0.0000% FS at tt (v2 peak 1.82 V in
-       overload) and 0.4464% FS at ss_cold (1.62 V); ss_hot and ff_hot had not run when this was written.
+       integ1, other blocks schematic) the mean code was back within 0.4464% FS at every corner:
+       0.0000% FS at tt, ss_hot and ff_hot and 0.4464% FS at ss_cold, with v2 peaks of 1.62 to 2.00 V in
+       overload.
        One-off runs of an earlier 64-clock form of the bench on the schematic, not kept as records,
        recovered within 9 to 11 clocks at every corner
    * - 20

@@ -34,7 +34,7 @@ outside; the bias currents are made inside by a self-biased constant-gm generato
 ## Results
 
 <!-- results -->
-Figures of the CI run of 2026-12-23 (make test in a clean clone, signoff run, schematic netlists),
+Figures of the CI run of 2026-12-23 (make test in a clean clone, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
 written by scripts/results.tcl from their spec/values.csv. A corner with more than one figure lists its
 mismatch samples, "-" marks a corner that the row does not name, and "not run" a row whose part is not
 built yet (see signoff/pending).
@@ -44,48 +44,39 @@ built yet (see signoff/pending).
 | model_sndr | at least 68 dB | not run | not run | not run | not run | no figure |
 | model_sndr_stretch | at least 74 dB (stretch) | not run | not run | not run | not run | no figure |
 | agreement | at most 1 % FS | not run | not run | not run | not run | no figure |
-| ota1_gain | at least 60 dB | 73.65 | 72.96 | 73.49 | 73.12 | schematic |
-| integ1_settling | at most 700 ns | 280.5 | 411.4 | 334.9 | 185.7 | schematic |
-| ota1_pm | at least 55 deg | 76.83 | 96.89 | 81.57 | 67.16 | schematic |
-| ota2_pm | at least 55 deg | 81.45 | 92 | 84.73 | 76.27 | schematic |
-| ota1_cm_pm | at least 45 deg | 65.49 | 76.08 | 69.26 | 58.77 | schematic |
-| ota2_cm_pm | at least 45 deg | 69.01 | 76.46 | 72.08 | 63.47 | schematic |
-| ota1_hold_pm | at least 45 deg | 82.94 | 87.08 | 90.36 | 76.88 | schematic |
-| ota2_hold_pm | at least 45 deg | 72.9 | 80.43 | 77.69 | 62.7 | schematic |
-| startup | at most 20 us | 9.18 | 10.76 | 9.18 | 9.17 | schematic |
-| noise | at most 120 uVrms | 46.62 | 45.9 | 45.9 | 48.53 | schematic |
-| noise_ktc | at most 60 uVrms | 14.64 | 13.73 | 13.73 | 15.66 | schematic |
-| loop_dc | at most 2 % FS | 0.1429 | 0.0714 | -1.571 | 0.1429 | schematic |
-| loop_dc_mismatch | at most 2 % FS | 0.2143, 0.1429, 0 | - | - | - | schematic |
-| loop_codes | at most 0 | 0 | 0 | 0 | 0 | schematic |
-| power | at most 130 uW | 63 | - | - | - | schematic |
-| power_stretch | at most 80 uW (stretch) | 63 | - | - | - | schematic |
+| ota1_gain | at least 60 dB | 72.42 | 71.55 | 72.18 | 71.7 | extracted |
+| integ1_settling | at most 700 ns | 378.8 | 543.8 | 391.4 | 248.5 | extracted |
+| ota1_pm | at least 55 deg | 74.72 | 89.45 | 78.92 | 67.61 | schematic, integ1 extracted |
+| ota2_pm | at least 55 deg | 81.01 | 91.52 | 84.39 | 75.87 | schematic, integ1 extracted |
+| ota1_cm_pm | at least 45 deg | 60.69 | 69.54 | 64.71 | 54.94 | schematic, integ1 extracted |
+| ota2_cm_pm | at least 45 deg | 66.26 | 74.47 | 69.85 | 59.89 | schematic, integ1 extracted |
+| ota1_hold_pm | at least 45 deg | 101.3 | 117.7 | 101.1 | 434.8 | schematic, integ1 extracted |
+| ota2_hold_pm | at least 45 deg | 71.57 | 79.88 | 76.43 | 61.34 | schematic, integ1 extracted |
+| startup | at most 20 us | 9.18 | 10.76 | 9.19 | 9.17 | schematic, integ1 extracted |
+| noise | at most 120 uVrms | 44.6 | 44.29 | 44.29 | 46.03 | schematic, integ1 extracted |
+| noise_ktc | at most 60 uVrms | 14.64 | 13.73 | 13.73 | 15.66 | schematic, integ1 extracted |
+| loop_dc | at most 2 % FS | 0.1429 | 0 | 0.1429 | 0.0714 | schematic, integ1 extracted |
+| loop_dc_mismatch | at most 2 % FS | 0.1429, -0.1429, -0.2857 | - | - | - | schematic, integ1 extracted |
+| loop_codes | at most 0 | 0 | 0 | 0 | 0 | schematic, integ1 extracted |
+| power | at most 130 uW | 58.37 | - | - | - | schematic, integ1 extracted |
+| power_stretch | at most 80 uW (stretch) | 58.37 | - | - | - | schematic, integ1 extracted |
 | decimator | at most 0 | not run | - | - | - | no figure |
 | decimator_reset | at most 0 | not run | - | - | - | no figure |
 | flow_route | at most 0 | not run | - | - | - | no figure |
 | flow_slack_slow | at least 0 ns | not run | - | - | - | no figure |
 | flow_slack_fast | at least 0 ns | not run | - | - | - | no figure |
+| loop_slips | at most 0 | 0 | 0 | 0 | 0 | schematic, integ1 extracted |
+| overload_recovery | at most 2 % FS | 0 | 0.4464 | 0 | 0 | schematic, integ1 extracted |
 <!-- /results -->
 
-The rows that the specification names on the extracted netlist come from signoff/integ1.toml, which ended
-SIGNOFF PASS in the CI run of 2026-12-23 on a clean clone of the drawn first integrator: DRC, LVS and
-extraction of the six drawn cells, both rows at every corner on the extracted netlists, and the planted
-layout fault caught by LVS.
-
-| row | limit | tt | ss_cold | ss_hot | ff_hot | from |
-|---|---|---|---|---|---|---|
-| ota1_gain | at least 60 dB | 72.42 | 71.55 | 72.18 | 71.70 | extracted |
-| integ1_settling | at most 700 ns | 378.8 | 543.8 | 391.4 | 248.5 | extracted |
-
-The table above it is from the CI run before the first integrator was drawn, on the schematic. The CI run
-of the drawn design had not finished its loop benches when these figures were written (see
-doc/records/ci-time.txt).
+The ota1_hold_pm figure at ff_hot (434.8 deg) is a phase read one turn high by the bench, 74.8 deg when
+folded (doc/notes/hold-margin-phase-wrap.md, listed in signoff/pending). The loop, startup, noise,
+overload and ota rows ran with the drawn cells extracted and the other blocks on their schematics.
 
 The noise rows are taken at 85 C at each corner's process and supply, and they are estimates from .noise,
-since ngspice has no periodic noise analysis. The DC error at ss_hot in the schematic table (-1.57% FS)
-came from thermometer bits that changed between the strobe and phi2 (doc/notes/latch-slips-long-steps.md);
-with the benches on gear and trtol = 2, two loop runs at ss_hot on the schematic read +0.0714% FS with no
-slip (doc/records/review-saved-nodes-fewer.txt and -more.txt). The datasheet (doc/datasheet.md) has the block figures, the noise budget and the changes from
+since ngspice has no periodic noise analysis. The DC error, which read -1.57% FS at ss_hot before the
+benches ran on gear and trtol = 2 (doc/notes/latch-slips-long-steps.md), is at most 0.29% FS at every corner
+and sample, with no thermometer slip at the four corners. The datasheet (doc/datasheet.md) has the block figures, the noise budget and the changes from
 the published design.
 
 ## Sign-off

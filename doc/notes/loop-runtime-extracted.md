@@ -1,9 +1,10 @@
 # Loop bench run time with the extracted first integrator
 
 The CI run of the drawn design did not close within the 30-minute aim. Its integ1 configuration took 10
-minutes, but each of the loop bench's four corner runs had used 63 minutes of one core after 81 minutes
-and was still running, with the three mismatch samples 40 minutes behind them. The machine was also
-running review records for the first half hour.
+minutes, but each of the loop bench's four corner runs took 96 to 103 minutes (ngspice's analysis time,
+5742 to 6155 s), and the three mismatch samples at tt started 38 minutes after them, when cores came
+free. The machine was also running review records and a spectrum run for most of its first 80 minutes,
+which held one to four of its eight cores.
 
 A 20-clock run of the loop bench (LOOP_TIMING=20, ``make review-runtime``) took 606 s of ngspice analysis
 time at tt and 600 s at ss_cold with the extracted integ1 on the loaded machine. The same deck run side by
