@@ -20,3 +20,8 @@ Over 30 fixed-seed mismatch samples at tt (``make review-mismatch``) the trip-po
 18.1 to 24.3 mV (52 to 80 mV at three sigma about the mean), against the plan's 20 mV at three sigma, and one sample shows up
 to 12 contradicting decisions in one comparator's window. The ota1 input offset over the same samples has a
 sigma of 1.75 mV. Both are in doc/records/review-mismatch.txt.
+
+quantizer_check itself had stopped giving figures: a toggling bit whose delay measure found no edge voided
+the whole run, although the deck presets that measure to -1 and counts it as missing. The bench now lists
+tbit in may_fail in signoff/jersigma.toml, so the run reports the missing toggles (10 at tt) with its other
+figures.
