@@ -23,5 +23,5 @@ sigma of 1.75 mV. Both are in doc/records/review-mismatch.txt.
 
 quantizer_check itself had stopped giving figures: a toggling bit whose delay measure found no edge voided
 the whole run, although the deck presets that measure to -1 and counts it as missing. The bench now lists
-tbit in may_fail in signoff/jersigma.toml, so the run reports the missing toggles (10 at tt) with its other
+tbit in may_fail in signoff/jersigma.toml, so the run reports the missing toggles (12 at ff, 1.98 V and -40 C in doc/records/review-crossings-ff-cold.txt) with its other
 figures.
