@@ -33,6 +33,8 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
+# the switch cells and cmfb draw their switches with the shared procedures of layout/tgate.tcl
+build/layout/tgate_1.mag build/layout/tgate_2.mag build/layout/tgate_8.mag build/layout/cmfb.mag: layout/tgate.tcl
 build/layout/cmfb.mag: build/layout/tgate_1.mag
 build/layout/integ1.mag: $(filter-out build/layout/integ1.mag,$(DRAWN:%=build/layout/%.mag))
 

@@ -574,12 +574,14 @@ let m_dmr = db(t_dmr)
 let m_cm2 = db(t_cm2)
 let m_cm1 = db(t_cm1)
 let m_cmr = db(t_cmr)
-let q_dm2 = 180 + 180/pi*cph(t_dm2)
-let q_dm1 = 180 + 180/pi*cph(t_dm1)
-let q_dmr = 180 + 180/pi*cph(t_dmr)
-let q_cm2 = 180 + 180/pi*cph(t_cm2)
-let q_cm1 = 180 + 180/pi*cph(t_cm1)
-let q_cmr = 180 + 180/pi*cph(t_cmr)
+* margin from the principal phase, folded into (-180, 180]: the hold networks' 1 gohm bias paths raise the
+* continuous phase by a turn below 10 khz, and a lead that folds above 180 is read as a negative margin
+let q_dm2 = 180 + 180/pi*ph(t_dm2) - 360*(ph(t_dm2) gt 0)
+let q_dm1 = 180 + 180/pi*ph(t_dm1) - 360*(ph(t_dm1) gt 0)
+let q_dmr = 180 + 180/pi*ph(t_dmr) - 360*(ph(t_dmr) gt 0)
+let q_cm2 = 180 + 180/pi*ph(t_cm2) - 360*(ph(t_cm2) gt 0)
+let q_cm1 = 180 + 180/pi*ph(t_cm1) - 360*(ph(t_cm1) gt 0)
+let q_cmr = 180 + 180/pi*ph(t_cmr) - 360*(ph(t_cmr) gt 0)
 
 * a failed measure keeps its preset, so the presets gate the prints
 * a loop whose gain stays below unity has no crossover and takes 999
