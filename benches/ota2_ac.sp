@@ -499,8 +499,8 @@ let m_dmr = db(t_dmr)
 let m_cm2 = db(t_cm2)
 let m_cm1 = db(t_cm1)
 let m_cmr = db(t_cmr)
-* margin from the principal phase, folded into (-180, 180]: the hold networks' 1 gohm bias paths raise the
-* continuous phase by a turn below 10 khz, and a lead that folds above 180 is read as a negative margin
+* margins from the principal phase, because the hold networks' 1 gohm bias paths can lift the continuous
+* phase by a turn below 10 khz, as in ota1_ac. Folded into (-180, 180], a lag of 180 to 360 degrees reads as a negative margin
 let q_dm2 = 180 + 180/pi*ph(t_dm2) - 360*(ph(t_dm2) gt 0)
 let q_dm1 = 180 + 180/pi*ph(t_dm1) - 360*(ph(t_dm1) gt 0)
 let q_dmr = 180 + 180/pi*ph(t_dmr) - 360*(ph(t_dmr) gt 0)

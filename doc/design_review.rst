@@ -64,9 +64,10 @@ silently, and medium where a margin or a check was missing.
        0.21% FS); ``make fault-swapped-tap-pair`` applies tests/faults/swapped_tap_pair.patch to a copy and
        runs the loop bench at tt. In a run on the schematic the row did not catch it: with comparator 5
        at -0.457 V it shares its threshold with comparator 1, their offsets differ, and code 2 still
-       occurred once in the sine. The record of that run was cut short, and doc/records/
-       fault-swapped-tap-pair.txt holds only its header until the target is run again with the extracted
-       integ1. This case stays open in signoff/pending.
+       occurred once in the sine. The run of 2026-12-24 with the extracted integ1 (doc/records/
+       fault-swapped-tap-pair.txt) caught it: loop_codes read one missing code at tt, while loop_dc
+       (0.0714% FS) and loop_slips (0) stayed met. A catch that rests on one code of the sine is narrow,
+       and the case is not part of CI, since the loop bench is never a fault's rerun.
    * - 6
      - the CI schedule did not close with 13 to 14 whole-circuit transients.
      - high
@@ -195,8 +196,10 @@ silently, and medium where a margin or a check was missing.
        spectrum shows it yet; the outer trip points of row 22, up to 19 mV inside their thresholds with
        a few contradicting decisions, are a second candidate. The model with its noise off must later give
        the transistor figure within 3 dB.
-     - ``make review-spectrum`` (spectrum bench, 2048 clocks at tt, about four hours of one core) has not
-       completed a run: the last one was stopped after three hours so that CI had the cores. Listed in
+     - ``make review-spectrum`` (spectrum bench, 2048 clocks of the sine after 77 of reset and settling at
+       tt) has not completed a run. At the 8.8 s a clock that the loop deck takes alone on this machine
+       (doc/notes/loop-runtime-extracted.md) it needs about five and a quarter hours of one core, more
+       with CI beside it; one run was stopped after three hours so that CI had the cores. Listed in
        signoff/pending as spectrum_record, and the comparison with the model as spectrum_model.
    * - 21
      - the blocks were run only at the four corners of the specification, so a block that stops working
@@ -205,7 +208,7 @@ silently, and medium where a margin or a check was missing.
      - each block's shortest bench runs once at four crossings: ff at 1.98 V and -40 C, ff at 1.62 V and
        85 C, ss at 1.62 V and -40 C with resistors and capacitors low, and ff at 1.98 V and 85 C with them
        high (review/crossings.toml, outside signoff/ so that CI does not run it).
-     - ``make review-crossings`` (schematic, doc/records/review-crossings-*.txt): every row that these benches
+     - ``make review-crossings`` (schematic, ``doc/records/review-crossings-*.txt``): every row that these benches
        bear is met at all four crossings (least figures: ota1 gain 72.4 dB, integ1 settling at most 345.7
        ns, phase margins at least 58.6 degrees), the bias starts at each, the ota1 saturation margin is at
        least 211 mV, and the sampling residual is at most 0.0034%. quantizer_check reports 16 to 24 code
@@ -225,3 +228,15 @@ silently, and medium where a margin or a check was missing.
        the outer trip points lie 13 to 19 mV inside the loaded ladder's thresholds at tt, ss_hot and
        ff_hot, while at ss_cold comparator 0 lies 12.6 mV outside and comparator 6 within 1.4 mV; tests
        trip-1 to trip-5 in tests/measure.test.
+   * - 23
+     - the OTA benches took each phase margin from the loop gain's continuous phase, which the 1 Gohm
+       bias paths of the hold networks lift by a whole turn below 10 kHz, so with the extracted ota1 the
+       phi1 network read a turn high at every corner: ota1_hold_pm printed 434.8 degrees at ff_hot and,
+       at the other corners, the reset network's figure in place of the lower phi1 one.
+     - high
+     - ota1_ac and ota2_ac take each margin from the principal phase at crossover, folded into (-180,
+       180], so a lag between 180 and 360 degrees reads as a negative margin
+       (doc/notes/hold-margin-phase-wrap.md).
+     - rows ota1_hold_pm and ota2_hold_pm in the CI run of 2026-12-24: ota1 83.1, 96.8, 89.5 and 74.8
+       degrees at tt, ss_cold, ss_hot and ff_hot; the ota2 fault still read 25.1 degrees at tt and was
+       caught.

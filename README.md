@@ -34,7 +34,7 @@ outside; the bias currents are made inside by a self-biased constant-gm generato
 ## Results
 
 <!-- results -->
-Figures of the CI run of 2026-12-23 (make test in a clean clone, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
+Figures of the CI run of 2026-12-24 (make test in a clean clone, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
 written by scripts/results.tcl from their spec/values.csv. A corner with more than one figure lists its
 mismatch samples, "-" marks a corner that the row does not name, and "not run" a row whose part is not
 built yet (see signoff/pending).
@@ -50,7 +50,7 @@ built yet (see signoff/pending).
 | ota2_pm | at least 55 deg | 81.01 | 91.52 | 84.39 | 75.87 | schematic, integ1 extracted |
 | ota1_cm_pm | at least 45 deg | 60.69 | 69.54 | 64.71 | 54.94 | schematic, integ1 extracted |
 | ota2_cm_pm | at least 45 deg | 66.26 | 74.47 | 69.85 | 59.89 | schematic, integ1 extracted |
-| ota1_hold_pm | at least 45 deg | 101.3 | 117.7 | 101.1 | 434.8 | schematic, integ1 extracted |
+| ota1_hold_pm | at least 45 deg | 83.13 | 96.83 | 89.51 | 74.78 | schematic, integ1 extracted |
 | ota2_hold_pm | at least 45 deg | 71.57 | 79.88 | 76.43 | 61.34 | schematic, integ1 extracted |
 | startup | at most 20 us | 9.18 | 10.76 | 9.19 | 9.17 | schematic, integ1 extracted |
 | noise | at most 120 uVrms | 44.6 | 44.29 | 44.29 | 46.03 | schematic, integ1 extracted |
@@ -69,9 +69,10 @@ built yet (see signoff/pending).
 | overload_recovery | at most 2 % FS | 0 | 0.4464 | 0 | 0 | schematic, integ1 extracted |
 <!-- /results -->
 
-The ota1_hold_pm figure at ff_hot (434.8 deg) is a phase read one turn high by the bench, 74.8 deg when
-folded (doc/notes/hold-margin-phase-wrap.md, listed in signoff/pending). The loop, startup, noise,
-overload and ota rows ran with the drawn cells extracted and the other blocks on their schematics.
+The ota rows take each margin from the principal phase of the loop gain, folded into one turn; the run
+before had read the phi1 network of ota1 a turn high at every corner (doc/notes/hold-margin-phase-wrap.md).
+The loop, startup, noise, overload and ota rows ran with the drawn cells extracted and the other blocks on
+their schematics.
 
 The noise rows are taken at 85 C at each corner's process and supply, and they are estimates from .noise,
 since ngspice has no periodic noise analysis. The DC error, which read -1.57% FS at ss_hot before the

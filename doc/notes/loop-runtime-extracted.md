@@ -15,5 +15,34 @@ integ1 moved to ground, started beside the full netlist under the same load, had
 one did, so the coupling capacitors are not the cost. The deck comparisons were made once for this note, from the
 review-runtime deck, and are not a make target.
 
-The cause of the per-clock cost is not found yet. Until the loop bench fits the aim, the CI wall time stays
-open in signoff/pending as ci_time.
+A second look, on an idle machine: the same 20-clock deck (the tt deck of that record, copied and run
+by hand with ngspice alone) took 188.6 s, 8.8 s a clock, so the 606 s above came mostly from the load on
+the machine. Eight copies of a 4-clock deck run at once took 1.35 times as long as one alone. In the 4-clock
+run 72% of the time went into loading the device equations, 12% into factoring the matrix; the cost is
+the number of Newton iterations, about 2900 a clock, times the evaluation of every transistor of the
+modulator in each. The accepted steps crowd into the first 25 ns of each clock (about 155), the strobe (60)
+and the fall of clk with the phase edges (180); between edges the step is the 20 ns largest step.
+
+Variants of the 20-clock deck gave these Newton iteration counts; the deck without breakpoints ran beside
+the unchanged one, the other five ran side by side with a second unchanged copy, and the CPU times are
+given only for scale:
+
+| change | iterations | time points | CPU time |
+|---|---|---|---|
+| none (gear, trtol = 2, breakpoints) | 62956 | 16634 | 188.6 s beside one run, 235 s beside five |
+| no strobe breakpoints | 63145 | 15167 | 189.7 s |
+| trtol = 7 | 43505 | 10673 | 182 s |
+| largest step 50 ns | 62008 | 16147 | 229 s |
+| trtol = 7, largest step 50 ns | 42016 | 10009 | 172 s |
+| gear of order 3 | 63571 | 16675 | 248 s |
+| device bypass | 63326 | 16642 | 194 s |
+
+Only trtol buys time, about a third of the iterations, and trtol = 7 is the setting under which settled
+latches were carried over to their other state (latch-slips-long-steps.md). It did so here too: read with
+the loop bench's own slip count, the trtol = 7 run slipped on one of its 19 clocks and its codes parted
+from the unchanged run's at the third, so trtol stays at 2. The loop
+bench simulates 362 clocks (13 held in rst, 20 to settle, 200 of DC input, 128 of the sine, one more), so
+at 8.8 s a clock one run needs 53 minutes of one core alone and about 70 with the machine full, and CI
+cannot close within 30 minutes while the loop bench runs that transient at four corners and three
+mismatch samples. Shortening the DC window or the sine record would trade the figures of loop_dc and
+loop_codes for time, which was not done. The CI wall time stays open in signoff/pending as ci_time.
