@@ -44,12 +44,22 @@ if {$first_p2 eq {}} {
     error "reset_hold: no phi2 after release"
 }
 
-# v2 movement in the 20 ns before each strobe after release
+# v2 movement in the 20 ns before each strobe after release, up to where the strobe leaves its low rail
+# (10% of vdd), and apart from it the comparators' own kick between that point and mid-swing. The kick
+# begins within the strobe's edge, so a window ending at mid-swing counts it as ringing.
+set strobe [measure::column $table v(xdut.strb)]
+set starts [measure::crossings $times $strobe [expr {$vdd / 10.0}] rise]
+set middles [measure::crossings $times $strobe [expr {$vdd / 2.0}] rise]
+if {[llength $starts] != [llength $middles]} {
+    error "reset_hold: [llength $starts] strobe edges leave the rail but [llength $middles] reach mid-swing"
+}
 set ring 0.0
-foreach t [measure::crossings $times [measure::column $table v(xdut.strb)] [expr {$vdd / 2.0}] rise] {
-    if {$t < $release} continue
-    set move [expr {abs([measure::value_at $times $v2 $t] - [measure::value_at $times $v2 [expr {$t - 20e-9}]])}]
-    set ring [expr {max($ring, $move)}]
+set kick 0.0
+foreach start $starts middle $middles {
+    if {$start < $release} continue
+    set before [measure::value_at $times $v2 $start]
+    set ring [expr {max($ring, abs($before - [measure::value_at $times $v2 [expr {$start - 20e-9}]]))}]
+    set kick [expr {max($kick, abs([measure::value_at $times $v2 $middle] - $before))}]
 }
 
 set codes [measure::sample_codes $table v(dclk) $bits 100e-9 $vdd]
@@ -59,4 +69,5 @@ puts "v2_release_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v2 $r
 # v1 as phi1 holds it, 50 ns before the first phi2: ahead of p1e and of the sampling switches' kick at any corner
 puts "v1_first_phi2_mv = [format %.3f [expr {1e3 * [measure::value_at $times $v1 [expr {$first_p2 - 50e-9}]]}]]"
 puts "v2_ring_mv = [format %.3f [expr {1e3 * $ring}]]"
+puts "v2_kick_mv = [format %.3f [expr {1e3 * $kick}]]"
 puts "codes after release: [lrange $codes end-[expr {$after_clocks - 1}] end]"

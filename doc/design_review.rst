@@ -25,9 +25,11 @@ silently, and medium where a margin or a check was missing.
      - ota2 crosses over at 2 to 3 MHz in phi2 with a nulling resistor; both amplifiers keep 45 degrees in
        their phi1 and reset networks; the strobe comes at least 100 ns into phi1.
      - rows ota1_hold_pm and ota2_hold_pm at every corner (at least 62.7 degrees in the schematic runs);
-       ``make review-reset`` prints the largest v2 movement in the 20 ns before a strobe: 0.47 mV at
-       ss_cold and 1.48 mV at ff_hot, so the 1 mV aim is missed at ff_hot, by the strobe's earlier timing
-       there (202 ns into phi1); recorded in doc/records/review-reset.txt.
+       ``make review-reset`` prints the largest v2 movement in the 20 ns before a strobe leaves its low
+       rail, 0.138 mV at ff_hot and 0.079 mV at ss_cold with the extracted integ1, and apart from it the
+       comparators' kick within the strobe's edge, 2.97 mV and 0.13 mV (doc/records/review-reset.txt,
+       2026-12-24). An earlier window that ended at the strobe's mid-swing had counted that kick as
+       ringing (doc/notes/strobe-window-kick.md).
    * - 2
      - rst shorted Cf2 with the clocks running, so in phi2 the margin fell below zero and v2 was random at
        release.
@@ -35,8 +37,9 @@ silently, and medium where a margin or a check was missing.
      - the clock generator holds phi1 while rst is high; rst also ties the summing nodes to the top-plate
        level; the reset network is part of the hold margin rows.
      - rows ota1_hold_pm and ota2_hold_pm; ``make review-reset`` at ff_hot and ss_cold: the supply current
-       is flat to 0.13% clock by clock over the last ten clocks of the hold, v2 is zero at release and v1
-       zero before the first phi2; recorded in doc/records/review-reset.txt.
+       is flat to 0.17% clock by clock over the last ten clocks of the hold, v2 is within 0.01 mV of zero at
+       release and v1 within 0.08 mV of zero before the first phi2 (doc/records/review-reset.txt,
+       extracted integ1).
    * - 3
      - OTA noise was referred to the input with the continuous-time gain and integrated over the signal band
        only, reading thermal noise about 7 dB low and flicker noise 6 dB high.
@@ -213,7 +216,8 @@ silently, and medium where a margin or a check was missing.
        ns, phase margins at least 58.6 degrees), the bias starts at each, the ota1 saturation margin is at
        least 211 mV, and the sampling residual is at most 0.0034%. quantizer_check reports 16 to 24 code
        errors of 524 there, as at tt, where its test inputs 20 mV from the nominal thresholds meet trip points up
-       to 19 mV inside them (row 22). No block needed mending.
+       to 19 mV inside them (row 22). No block needed mending. The records were made again on 2026-12-24
+       with the margins taken from the folded phase (row 23), and every figure came out as before.
    * - 22
      - the model needs the comparators' real trip points and the spread of the ota1 and comparator
        offsets, which no bench measured.
