@@ -48,19 +48,18 @@ if {$first_p2 eq {}} {
 # (10% of vdd), and apart from it the comparators' own kick between that point and mid-swing. The kick
 # begins within the strobe's edge, so a window ending at mid-swing counts it as ringing.
 set strobe [measure::column $table v(xdut.strb)]
-set starts [measure::crossings $times $strobe [expr {$vdd / 10.0}] rise]
-set middles [measure::crossings $times $strobe [expr {$vdd / 2.0}] rise]
-if {[llength $starts] != [llength $middles]} {
-    error "reset_hold: [llength $starts] strobe edges leave the rail but [llength $middles] reach mid-swing"
-}
-set ring 0.0
-set kick 0.0
-foreach start $starts middle $middles {
+set starts {}
+set middles {}
+foreach start [measure::crossings $times $strobe [expr {$vdd / 10.0}] rise] \
+    middle [measure::crossings $times $strobe [expr {$vdd / 2.0}] rise] {
+    if {$start eq {} || $middle eq {}} {
+        error "reset_hold: the strobe's edges leave the rail and reach mid-swing unequally often"
+    }
     if {$start < $release} continue
-    set before [measure::value_at $times $v2 $start]
-    set ring [expr {max($ring, abs($before - [measure::value_at $times $v2 [expr {$start - 20e-9}]]))}]
-    set kick [expr {max($kick, abs([measure::value_at $times $v2 $middle] - $before))}]
+    lappend starts $start
+    lappend middles $middle
 }
+lassign [measure::edge_movements $times $v2 $starts $middles 20e-9] ring kick
 
 set codes [measure::sample_codes $table v(dclk) $bits 100e-9 $vdd]
 puts "idd_hold_ua = [format %.2f [expr {$mean * 1e6}]]"

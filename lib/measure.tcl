@@ -517,6 +517,28 @@ proc measure::ideal_loop {inputs} {
     return $codes
 }
 
+# largest movement of a node over a window that ends where each strobe edge starts, and apart from it
+# the largest movement from that start to the edge's middle; starts and middles pair edge by edge
+proc measure::edge_movements {times values starts middles window} {
+    if {[llength $starts] == 0 || [llength $starts] != [llength $middles]} {
+        error "measure: [llength $starts] edge starts and [llength $middles] middles"
+    }
+    if {![string is double -strict $window] || $window <= 0} {
+        error "measure: window '$window' is not a positive time"
+    }
+    set before 0.0
+    set during 0.0
+    foreach start $starts middle $middles {
+        if {$middle < $start} {
+            error "measure: edge middle at $middle comes before its start at $start"
+        }
+        set level [value_at $times $values $start]
+        set before [expr {max($before, abs($level - [value_at $times $values [expr {$start - $window}]]))}]
+        set during [expr {max($during, abs([value_at $times $values $middle] - $level))}]
+    }
+    return [list $before $during]
+}
+
 # threshold of one comparator from its decisions on a rising ramp: the split that the fewest decisions
 # contradict, midway between the inputs on either side; returns the threshold and that count
 proc measure::trip_point {inputs decisions} {

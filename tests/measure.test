@@ -479,6 +479,40 @@ test trip-5 {unequal lists or a garbled decision fail} -body {
     list [catch {measure::trip_point {1 2 3} {0 1}} message] [catch {measure::trip_point {1 2 3} {0 x 1}} message] $message
 } -result {1 1 {measure: decision 'x' is neither 0 nor 1}}
 
+# node movement before and within a strobe edge
+
+# 0.5 mv of drift over the 20 ns before the edge starts at 100 ns, then a 2 mv kick by its middle at 100.25 ns
+set drift_times {0 60e-9 80e-9 100e-9 100.25e-9 101e-9 200e-9}
+set drift_values {0 0 0 0.5e-3 2.5e-3 2.5e-3 2.5e-3}
+
+test edge-1 {drift before the edge and the kick within it come out apart} -body {
+    lmap value [measure::edge_movements $drift_times $drift_values {100e-9} {100.25e-9} 20e-9] {format %.3g $value}
+} -result {0.0005 0.002}
+
+test edge-2 {a window of half the length sees half the drift} -body {
+    format %.3g [lindex [measure::edge_movements $drift_times $drift_values {100e-9} {100.25e-9} 10e-9] 0]
+} -result 0.00025
+
+test edge-3 {the larger movement of two edges is taken in either order} -body {
+    set times {0 10 20 30 40 50 60 70 80}
+    set values {0 0 1 1 1 4 6 6 6}
+    list [measure::edge_movements $times $values {20 50} {25 55} 10] \
+        [measure::edge_movements $times $values {50 20} {55 25} 10]
+} -result {{3.0 1.0} {3.0 1.0}}
+
+test edge-4 {a falling node counts by its size} -body {
+    measure::edge_movements {0 10 20} {0 -2 -3} {10} {20} 10
+} -result {2.0 1.0}
+
+test edge-5 {unpaired edges, an edge whose middle comes first, a window before the record or no window fail} -body {
+    list [catch {measure::edge_movements {0 10 20} {0 0 0} {10 15} {12} 5} first] \
+        [catch {measure::edge_movements {0 10 20} {0 0 0} {} {} 5}] \
+        [catch {measure::edge_movements {0 10 20} {0 0 0} {12} {10} 5} second] \
+        [catch {measure::edge_movements {0 10 20} {0 0 0} {10} {12} 15} third] \
+        [catch {measure::edge_movements {0 10 20} {0 0 0} {10} {12} x} fourth] \
+        $first $second $third $fourth
+} -result {1 1 1 1 1 {measure: 2 edge starts and 1 middles} {measure: edge middle at 10 comes before its start at 12} {measure: time -5 outside the waveform} {measure: window 'x' is not a positive time}}
+
 # dac charges
 
 # a window of three or four bits that turns one bit a clock, with the known charge in the middle of three
