@@ -13,8 +13,8 @@ gain's continuous phase from +25 to +195 degrees, so cph carries a turn that the
 
 Fix: ota1_ac and ota2_ac now take every margin as 180 degrees plus the principal phase of the loop gain at
 crossover, folded into (-180, 180]: a lag between 180 and 360 degrees reads as a negative margin, and
-only a lag beyond a whole turn, which these loops of two and three poles do not reach, would read wrong. The same ff_hot deck then printed 74.7 degrees,
-and ota1_ac at tt printed 83.1 degrees (``signoff sim signoff/jersigma.toml ota1_ac --corner tt``).
+only a lag beyond a whole turn, which these loops of two and three poles do not reach, would read wrong.
+The same ff_hot deck then printed 74.7 degrees, and ota1_ac at tt printed 83.1 degrees (``signoff sim signoff/jersigma.toml ota1_ac --corner tt``).
 The wrap was not only at ff_hot: at tt the phi1 network's margin is 83.1 degrees, and the 101.3 degrees
 printed in the CI run of the drawn design was the reset network's, the lower of the two once the phi1
 figure had been read a turn high. The CI run of 2026-12-24 with the folded phase gave ota1_hold_pm of
