@@ -10,6 +10,11 @@ set reset_clocks 13
 set settle_clocks 20
 set dc_clocks 200
 set sine_clocks 128
+# a mismatch sample stops after the dc test, because only loop_dc_mismatch reads it
+set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne {}}]
+if {$sample} {
+    set sine_clocks 0
+}
 # a short run for timing only: LOOP_TIMING=N simulates N clocks in all and prints run statistics
 set timing [expr {[info exists env(LOOP_TIMING)] ? $env(LOOP_TIMING) : 0}]
 if {$timing} {
@@ -39,21 +44,19 @@ foreach {source node} $sources {
 set saves [concat v(dclk) v(xdut.strb) $bits $extra_saves \
     [lmap {source node} $sources {string cat "i($source) v($node)"}]]
 
-set body [join [list "vdd vdd 0 $vdd" [spice::reset $vdd $release] \
-    [spice::input [list 0 $input_dc $sine_start 0] [list $sine_start $sine_peak [expr {1.0 / ($sine_clocks * $period)}]]]] \n]
+if {$sine_clocks} {
+    set input [spice::input [list 0 $input_dc $sine_start 0] [list $sine_start $sine_peak [expr {1.0 / ($sine_clocks * $period)}]]]
+} else {
+    set input [spice::input [list 0 $input_dc]]
+}
+set body [join [list "vdd vdd 0 $vdd" [spice::reset $vdd $release] $input] \n]
 set control [join [concat [list "save [join $saves]" "tran 1n $stop 0 20n"] $measures [list \
     "set wr_singlescale" "set wr_vecnames" "wrdata codes.txt v(dclk) v(xdut.strb) [join $bits]" \
     "rusage totiter traniter tranpoints trancuriters time"]] \n]
 
 set log [spice::run loop [spice::modulator "loop bench" $vdd $stop $body $control]]
 if {$timing} {
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
-    foreach {label name} {"Transient iterations" iterations "Transient timepoints" time_points "Total analysis time" cpu_s} {
-        if {![regexp -line "^$label\[^=\]*=\\s*(\\S+)" $text -> value]} {
-            error "loop: '$label' missing from the run statistics"
-        }
+    dict for {name value} [spice::statistics $log] {
         puts "$name = $value"
     }
     puts "clocks = $timing"
@@ -77,6 +80,8 @@ foreach t $slips {
 
 puts "mean_code = [format %.4f $mean]"
 puts "error_pct_fs = [format %.4f [measure::error_pct_fs $mean $input_dc]]"
-puts "missing_codes = [measure::missing_codes $sine]"
+if {$sine_clocks} {
+    puts "missing_codes = [measure::missing_codes $sine]"
+}
 puts "slips = [llength $slips]"
 puts "power_uw = [format %.2f $power]"

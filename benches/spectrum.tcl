@@ -6,17 +6,19 @@ source [file join $here .. lib spice.tcl]
 set vdd [spice::env SIGNOFF_VDD]
 set period $spice::period
 set reset_clocks 13
-set settle_clocks 64
-# a short trial: SPECTRUM_CLOCKS=N records N clocks of the sine, and below 768 the band is not resolved
-set sine_clocks 2048
+set settle_clocks 16
+# a short trial: SPECTRUM_CLOCKS=N records N clocks of the sine, and below 640 the band holds no noise bin
+set sine_clocks 1024
 if {[info exists env(SPECTRUM_CLOCKS)]} {
     set sine_clocks $env(SPECTRUM_CLOCKS)
     if {![string is integer -strict $sine_clocks] || $sine_clocks < 1} {
         error "spectrum: SPECTRUM_CLOCKS is '$sine_clocks', not a number of clocks"
     }
 }
+# two whole periods in the record put the tone on bin 2, 1250 Hz for 1024 clocks
+set periods 2
 set sine_peak [expr {0.8 * 10 ** (-3 / 20.0)}]
-set frequency [expr {3.0 / ($sine_clocks * $period)}]
+set frequency [expr {$periods / ($sine_clocks * $period)}]
 set band 5000.0
 set bits {v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)}
 
@@ -28,8 +30,10 @@ set stop [expr {$sine_start + ($sine_clocks + 1) * $period}]
 set body [join [list "vdd vdd 0 $vdd" [spice::reset $vdd $release] \
     [spice::input {0 0} [list $sine_start $sine_peak $frequency]]] \n]
 set control [join [list "save v(dclk) v(xdut.strb) [join $bits]" "tran 1n $stop 0 20n" \
-    "set wr_singlescale" "set wr_vecnames" "wrdata spectrum.txt v(dclk) v(xdut.strb) [join $bits]"] \n]
-spice::run spectrum [spice::modulator "spectrum bench" $vdd $stop $body $control]
+    "set wr_singlescale" "set wr_vecnames" "wrdata spectrum.txt v(dclk) v(xdut.strb) [join $bits]" \
+    "rusage totiter traniter tranpoints trancuriters time"] \n]
+set log [spice::run spectrum [spice::modulator "spectrum bench" $vdd $stop $body $control]]
+set statistics [spice::statistics $log]
 
 set table [measure::read_table [file join [spice::env SIGNOFF_DIR] spectrum.txt]]
 set codes [measure::sample_codes $table v(dclk) $bits 100e-9 $vdd]
@@ -64,13 +68,18 @@ if {$first eq {} || $first + $sine_clocks > [llength $codes]} {
 set last [expr {$first + $sine_clocks - 1}]
 puts "settling codes: $first"
 
-# transistor and ideal loop on the same record
+# transistor and ideal loop on the same record and analysis
 set rate [expr {1.0 / $period}]
 set volts [lmap code [lrange $codes $first $last] {measure::code_volts $code}]
 set ideal [lmap code [lrange [measure::ideal_loop [lrange $inputs 0 $last]] $first end] {measure::code_volts $code}]
-set sndr [measure::sndr_db $volts $rate $band]
-set ideal_sndr [measure::sndr_db $ideal $rate $band]
+set sndr [measure::sndr_periodic_db $volts $rate $band $periods]
+set ideal_sndr [measure::sndr_periodic_db $ideal $rate $band $periods]
+set top [measure::band_bins $sine_clocks $rate $band]
+puts "bins: [format %.1f [expr {$rate / $sine_clocks}]] Hz wide, tone on bin $periods, signal on bins\
+    [expr {max(0, $periods - 2)}] to [expr {$periods + 2}], noise on bins [expr {$periods + 3}] to $top scaled to bins 1 to $top"
 
 puts "sndr_db = [format %.2f $sndr]"
 puts "ideal_sndr_db = [format %.2f $ideal_sndr]"
 puts "sndr_loss_db = [format %.2f [expr {$ideal_sndr - $sndr}]]"
+puts "cpu_s = [dict get $statistics cpu_s]"
+puts "clocks = [expr {int(ceil($stop / $period))}]"

@@ -406,22 +406,10 @@ proc measure::ktc_v2 {temp_c cs cdac osr} {
 
 # spectrum
 
-# sndr over 0 to band of one sample a clock, the tone being the largest bin. A blackman window spreads a tone
-# on a bin over two bins either side, so a tone three bins from dc stays clear of the dc lobe, and its
-# sidelobes fall faster than second-order noise rises. The mean is taken out first, so that an offset does
-# not leak into the lobe of a tone near dc.
-proc measure::sndr_db {samples rate band} {
-    set lobe 2
+# powers of bins 0 to top of one sample a clock, blackman-windowed. The mean is taken out first, so that
+# an offset does not leak into the lobe of a tone near dc.
+proc measure::blackman_powers {samples top} {
     set count [llength $samples]
-    if {![number $rate] || ![number $band] || $band <= 0 || $band > $rate / 2.0} {
-        error "measure: a band edge of '$band' Hz does not lie within half the rate of '$rate' Hz"
-    }
-    set last [expr {int(floor($band * $count / double($rate) + 1e-9))}]
-    if {$last < 2 * $lobe + 2} {
-        set needed [expr {int(ceil((2 * $lobe + 2) * $rate / double($band)))}]
-        error "measure: $count samples do not resolve the band, a tone clear of dc needs $needed"
-    }
-
     set sum 0.0
     set index 0
     foreach value $samples {
@@ -445,9 +433,8 @@ proc measure::sndr_db {samples rate band} {
         lappend windowed [expr {(0.42 - 0.5 * cos($phase) + 0.08 * cos(2.0 * $phase)) * ($value - $mean)}]
     }
 
-    # bins up to a lobe past the band edge, to see a tone just outside
     set powers {}
-    for {set k 0} {$k <= $last + $lobe} {incr k} {
+    for {set k 0} {$k <= $top} {incr k} {
         set re 0.0
         set im 0.0
         set m 0
@@ -458,6 +445,31 @@ proc measure::sndr_db {samples rate band} {
         }
         lappend powers [expr {$re * $re + $im * $im}]
     }
+    return $powers
+}
+
+# last bin within a band edge, for a record of count samples
+proc measure::band_bins {count rate band} {
+    if {![number $rate] || ![number $band] || $band <= 0 || $band > $rate / 2.0} {
+        error "measure: a band edge of '$band' Hz does not lie within half the rate of '$rate' Hz"
+    }
+    return [expr {int(floor($band * $count / double($rate) + 1e-9))}]
+}
+
+# sndr over 0 to band of one sample a clock, the tone being the largest bin. A blackman window spreads a tone
+# on a bin over two bins either side, so a tone three bins from dc stays clear of the dc lobe, and its
+# sidelobes fall faster than second-order noise rises.
+proc measure::sndr_db {samples rate band} {
+    set lobe 2
+    set count [llength $samples]
+    set last [band_bins $count $rate $band]
+    if {$last < 2 * $lobe + 2} {
+        set needed [expr {int(ceil((2 * $lobe + 2) * $rate / double($band)))}]
+        error "measure: $count samples do not resolve the band, a tone clear of dc needs $needed"
+    }
+
+    # bins up to a lobe past the band edge, to see a tone just outside
+    set powers [blackman_powers $samples [expr {$last + $lobe}]]
 
     set tone 0
     for {set k 1} {$k < [llength $powers]} {incr k} {
@@ -480,6 +492,42 @@ proc measure::sndr_db {samples rate band} {
     }
     if {$tone + $lobe > $last} {
         error "measure: the tone at bin $tone lies outside the band, whose edge is bin $last"
+    }
+    if {$noise == 0} {
+        error "measure: the band holds no noise, so the sndr has no bound"
+    }
+    return [expr {10.0 * log10($signal / $noise)}]
+}
+
+# sndr of a short record that holds exactly periods cycles of its tone, so the tone sits on bin periods and
+# its blackman lobe on the two bins either side, down to bin 0 for a tone near dc. The band's other bins
+# from 1 to its edge are noise, and their mean power is scaled to every bin of the band, 1 to the edge.
+proc measure::sndr_periodic_db {samples rate band periods} {
+    set lobe 2
+    set count [llength $samples]
+    set last [band_bins $count $rate $band]
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "measure: '$periods' is not a whole number of periods"
+    }
+    if {$periods + $lobe >= $last} {
+        error "measure: $count samples give a band of $last bins, which holds no noise bin beside the tone's lobe on bin $periods"
+    }
+
+    set powers [blackman_powers $samples $last]
+    set signal 0.0
+    set noise 0.0
+    set bins 0
+    for {set k 0} {$k <= $last} {incr k} {
+        if {abs($k - $periods) <= $lobe} {
+            set signal [expr {$signal + [lindex $powers $k]}]
+        } elseif {$k > 0} {
+            set noise [expr {$noise + [lindex $powers $k]}]
+            incr bins
+        }
+    }
+    set noise [expr {$noise * $last / double($bins)}]
+    if {$signal <= $noise} {
+        error "measure: no tone stands above the noise in the band"
     }
     if {$noise == 0} {
         error "measure: the band holds no noise, so the sndr has no bound"

@@ -84,6 +84,21 @@ proc spice::run {name text} {
     return $log
 }
 
+# run statistics that rusage printed into a log: iterations, time points and cpu seconds
+proc spice::statistics {log} {
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    set figures {}
+    foreach {label name} {"Transient iterations" iterations "Transient timepoints" time_points "Total analysis time" cpu_s} {
+        if {![regexp -line "^$label\[^=\]*=\\s*(\\S+)" $text -> value]} {
+            error "spice: '$label' missing from the run statistics in $log"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # references and master clock as the product sees them: 500 ohm and 100 ohm source impedance, 1 ns edges
 proc spice::references {} {
     return [join {

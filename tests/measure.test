@@ -440,6 +440,51 @@ test spectrum-13 {a band edge beyond half the rate fails} -body {
     measure::sndr_db [tones 2048 {1.0 3}] 640e3 400e3
 } -returnCodes error -match glob -result {*does not lie within half the rate*}
 
+# short records with a whole number of periods
+
+test periodic-1 {a unit sine on bin 2 over white noise of 50 uV^2 reads its sndr over the 500 bins of the band} -body {
+    # one bin a hertz, the tone's lobe on bins 0 to 4, the noise of bins 5 to 500 scaled to bins 1 to 500
+    set step [expr {sqrt(12 * 0.5e-4)}]
+    set noise [lmap v [uniform 1 1024] {expr {$step * $v}}]
+    set known [expr {10 * log10(0.5 / (0.5e-4 * 500 / 512.0))}]
+    expr {abs([measure::sndr_periodic_db [tones 1024 {1.0 2} $noise] 1024 500 2] - $known) < 1.0}
+} -result 1
+
+test periodic-2 {twice the noise power reads 3.01 dB lower} -body {
+    set step [expr {sqrt(12 * 0.5e-4)}]
+    set once [lmap v [uniform 1 1024] {expr {$step * $v}}]
+    set twice [lmap v $once {expr {sqrt(2) * $v}}]
+    format %.2f [expr {[measure::sndr_periodic_db [tones 1024 {1.0 2} $once] 1024 500 2] - \
+        [measure::sndr_periodic_db [tones 1024 {1.0 2} $twice] 1024 500 2]}]
+} -result 3.01
+
+test periodic-3 {1024 clocks at 640 kHz: a spur at -60 dBc on bin 7 fills bins 5 to 8 and counts twice, for the 8 bins of the band} -body {
+    # bins 5 to 8 hold the spur's lobe but bin 9's 0.0016 of 0.3046, and the tone's lobe on bins 0 to 4 loses
+    # as much on bin 0 to its own image, so the ratio is 60 dB less 3.01 dB for the scaling
+    format %.2f [measure::sndr_periodic_db [tones 1024 {1.0 2 1e-3 7}] 640e3 5e3 2]
+} -result 56.99
+
+test periodic-4 {a spur past the band edge is not counted} -body {
+    format %.2f [measure::sndr_periodic_db [tones 1024 {1.0 2 1e-3 7 0.1 13}] 640e3 5e3 2]
+} -result 56.99
+
+test periodic-5 {a tone on another bin than the periods named is not the signal} -body {
+    measure::sndr_periodic_db [tones 1024 {1.0 6 1e-3 2}] 640e3 5e3 2
+} -returnCodes error -match glob -result {*no tone stands above the noise*}
+
+test periodic-6 {a record too short for the band fails} -body {
+    measure::sndr_periodic_db [tones 512 {1.0 2 1e-3 3}] 640e3 5e3 2
+} -returnCodes error -match glob -result {measure: 512 samples give a band of 4 bins, which holds no noise bin*}
+
+test periodic-7 {a garbled sample or a broken number of periods fails} -body {
+    list [catch {measure::sndr_periodic_db [lreplace [tones 1024 {1.0 2}] 9 9 x] 640e3 5e3 2} message] $message \
+        [catch {measure::sndr_periodic_db [tones 1024 {1.0 2}] 640e3 5e3 2.5} message] $message
+} -result {1 {measure: sample 9 is 'x', not a number} 1 {measure: '2.5' is not a whole number of periods}}
+
+test periodic-8 {an offset does not count} -body {
+    format %.2f [measure::sndr_periodic_db [lmap v [tones 1024 {1.0 2 1e-3 7}] {expr {$v + 0.3}}] 640e3 5e3 2]
+} -result 56.99
+
 test ideal-1 {+0.4 V gives a mean code of 5.25, -0.4 V one of 1.75} -body {
     lmap input {0.4 -0.4} {
         set mean [measure::mean_code [measure::ideal_loop [lrepeat 416 $input]] 16 400]
