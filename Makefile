@@ -113,6 +113,10 @@ review-trip-corners: deps
 review-dac1-charge: deps layout
 	$(RECORD) review-dac1-charge signoff sim signoff/jersigma.toml dac1_charge --corner tt
 
+.PHONY: review-ota-curves
+review-ota-curves: deps layout
+	$(RECORD) review-ota-curves signoff sim signoff/jersigma.toml ota_curves --corner tt,ss_cold,ss_hot,ff_hot -j 1
+
 fault-swapped-tap-pair: deps
 	scripts/fault.sh tests/faults/swapped_tap_pair.patch fault-swapped-tap-pair loop --corner tt --samples 0
 

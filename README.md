@@ -108,7 +108,7 @@ ss and low at ff.
 | ota1_ac, ota2_ac | ngspice deck | DC gain, phase margin in the phi2 network, common-mode loop margin, hold and reset margin |
 | integ1_step | deck and Tcl post script | settling of a 0.25 V step to 0.1%, hold droop over phi1 |
 | noise | Tcl command bench at 85 C | kT/C from the netlist's capacitors, summing-node .noise in phi2 referred with the charge gain 2; an estimate |
-| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision |
+| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision. A mismatch sample stops after the DC test (233 clocks in place of 362), because only loop_dc_mismatch reads it |
 | overload | Tcl command bench | 1.25 FS for 16 clocks, then +0.25 FS: the DC error of the mean code over 32 clocks from the 16th clock after the step back |
 | startup | Tcl command bench | settling of bias and both output common modes after a fast and a slow supply ramp, against the running state |
 
@@ -117,8 +117,9 @@ configurations, so every bench simulates them as extracted, without the estimate
 undrawn blocks keep. The command benches that use integ1 list it among their cells and stop unless the
 integ1 in their netlist is the extracted one; the noise bench reads Cs1 and Cdac1 from that netlist.
 
-The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum, and dac1_charge,
-which prints the charge of each DAC1 bit in the extracted integ1 for the model) and the block
+The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum, dac1_charge,
+which prints the charge of each DAC1 bit in the extracted integ1 for the model, and ota_curves, which
+prints the DC gain of each OTA against its differential output for the model) and the block
 benches of the designers (quantizer_check, clockgen_check, bias_check) are in the same configuration, and
 no row reads them. review/mismatch.toml adds ota1_offset (ota1 in unity gain, its input offset) and
 trip_points (the seven comparator trip points on a ramp at the loop's strobe rate). The rows loop_slips
@@ -145,11 +146,13 @@ Two commands do all the set-up on a fresh machine; they install tcl, tcllib, ngs
 |---|---|
 | `make review` | all of the design-review runs below |
 | `make review-reset`, `review-sampling`, `review-cm`, `review-ota2-swing`, `review-offset`, `review-runtime` | doc/records/NAME.txt |
-| `make review-spectrum` | 2048 clocks of a -3 dBFS sine at 937.5 Hz at tt: SNDR over 0 to 5 kHz against the ideal loop on the same record, in doc/records/review-spectrum.txt (about four hours) |
+| `make review-spectrum` | 1024 clocks of a -3 dBFS sine at 1250 Hz (two whole periods) at tt after 13 clocks in reset and 16 to settle: SNDR over 0 to 5 kHz, the ideal loop's on the same input and analysis, and the loss between them, in doc/records/review-spectrum.txt (about two and a half hours of one core) |
 | `make -j2 review-saved-nodes` | two loop runs at ss_hot that differ only in their saved nodes, in doc/records/review-saved-nodes-fewer.txt and -more.txt |
 | `make review-crossings` | each block's shortest bench at ff 1.98 V -40 C, ff 1.62 V 85 C (`--at`), and at ss 1.62 V -40 C with resistors and capacitors low and ff 1.98 V 85 C with them high (review/crossings.toml), in doc/records/review-crossings-*.txt |
 | `make review-mismatch` | 30 fixed-seed mismatch samples at tt of the ota1 input offset and of each comparator's trip point (review/mismatch.toml), in doc/records/review-mismatch.txt |
 | `make review-trip-corners` | the same two benches without mismatch at every corner, for the model, in doc/records/review-trip-corners.txt |
+| `make review-dac1-charge` | the charge of each DAC1 bit in the extracted integ1 at tt, for the model, in doc/records/review-dac1-charge.txt |
+| `make review-ota-curves` | the DC gain of ota1 (extracted) and ota2 against differential output at every corner, for the model, in doc/records/review-ota-curves.txt |
 | `make fault-swapped-tap-pair` | tests/faults/swapped_tap_pair.patch applied to a copy, loop bench at tt, in doc/records/ |
 | `make plots` | the datasheet's curves in doc/plots/ |
 | `make layout-png` | doc/plots/integ1-layout.png from the drawn integ1 |
