@@ -108,7 +108,7 @@ ss and low at ff.
 | ota1_ac, ota2_ac | ngspice deck | DC gain, phase margin in the phi2 network, common-mode loop margin, hold and reset margin |
 | integ1_step | deck and Tcl post script | settling of a 0.25 V step to 0.1%, hold droop over phi1 |
 | noise | Tcl command bench at 85 C | kT/C from the netlist's capacitors, summing-node .noise in phi2 referred with the charge gain 2; an estimate |
-| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision. A mismatch sample stops after the DC test (233 clocks in place of 362), because only loop_dc_mismatch reads it |
+| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision. A mismatch sample stops after the DC test (234 clocks in place of 362), because only loop_dc_mismatch reads it |
 | overload | Tcl command bench | 1.25 FS for 16 clocks, then +0.25 FS: the DC error of the mean code over 32 clocks from the 16th clock after the step back |
 | startup | Tcl command bench | settling of bias and both output common modes after a fast and a slow supply ramp, against the running state |
 

@@ -44,6 +44,16 @@ rst must stay high for at least 20 us after the supply, the references and the c
 limit, so that the bias and both output common modes have settled before conversion starts. The benches
 hold it for 13 clocks (20.3 us) and release it 0.1 clock into a phi1, ahead of that phi1's strobe.
 
+## Overload
+
+An input beyond full scale drives both integrators into their clip. After 16 clocks at 1.25 FS, which take
+v2 to 1.62 to 2.00 V differential, and a step back to +0.25 FS, the output stays at code 7 for 12 clocks at
+tt, 9 at ss_cold and ss_hot and 11 at ff_hot, then swings for a few clocks while the integrators unwind
+(once down to code 1 at tt). From the 16th clock after the step, the mean code over 32 clocks lies within
+0.45% FS of the input at every corner, so the codes of the first 16 clocks after an overload ends should
+be discarded. These figures come from the overload bench in the CI run of 2026-12-24 (integ1 extracted,
+the other blocks schematic).
+
 ## Capacitors and noise
 
 | capacitor | per side | built from |

@@ -46,3 +46,7 @@ at 8.8 s a clock one run needs 53 minutes of one core alone and about 70 with th
 cannot close within 30 minutes while the loop bench runs that transient at four corners and three
 mismatch samples. Shortening the DC window or the sine record would trade the figures of loop_dc and
 loop_codes for time, which was not done. The CI wall time stays open in signoff/pending as ci_time.
+
+The mismatch samples now stop after the DC test, 234 clocks in place of 362, because only
+loop_dc_mismatch reads them. In the CI run of commit 0025009 they took 2526 to 2660 s of analysis time in
+place of 4893 to 5048 s, no longer ended last, and the whole run took 76 minutes (doc/records/ci-time.txt).
