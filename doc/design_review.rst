@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and reviewed again later from the
 specification and the plan alone. Each row is a failing case that was shown for the plan, what was changed, and
 the row, test or run that covers it now. Rows 13 to 20 answer rows 10 to 18 of the design review of the
-architecture plan (its second round and its findings from the runs of the first landing), and each names
-the review row that it answers. Severity is high where a row of the specification would be missed
+architecture plan (its second round and its findings from the runs of the first landing), rows 24 to 27
+answer its rows 19 to 22 (its findings from the runs of the drawn integrator), and each names the review
+row that it answers. Severity is high where a row of the specification would be missed
 silently, and medium where a margin or a check was missing.
 
 .. list-table::
@@ -195,15 +196,13 @@ silently, and medium where a margin or a check was missing.
      - (review row 18) a 2048-clock -3 dBFS sine at 937.5 Hz on the schematic at tt gave 66.6 dB SNDR over 0 to 5 kHz with
        gear, against 90.0 dB for the ideal loop on the same record, with the error in a few episodes.
      - high
-     - the slips of row 13, now counted and at zero in every loop run, are the suspected cause, but no new
-       spectrum shows it yet; the outer trip points of row 22, up to 19 mV inside their thresholds with
-       a few contradicting decisions, are a second candidate. The model with its noise off must later give
-       the transistor figure within 3 dB.
-     - ``make review-spectrum`` (spectrum bench, 2048 clocks of the sine after 77 of reset and settling at
-       tt) has not completed a run. At the 8.8 s a clock that the loop deck takes alone on this machine
-       (doc/notes/loop-runtime-extracted.md) it needs about five and a quarter hours of one core, more
-       with CI beside it; one run was stopped after three hours so that CI had the cores. Listed in
-       signoff/pending as spectrum_record, and the comparison with the model as spectrum_model.
+     - the slips of row 13 are the likely cause: with them mended and counted at zero in every loop run, a
+       transistor spectrum now loses less than 5 dB to the ideal loop on the same record (row 25). The
+       model with its noise off must later give the transistor figure within 3 dB.
+     - ``make review-spectrum`` in the form of row 25 (doc/records/review-spectrum.txt, 2026-12-24, tt,
+       extracted integ1 and the other blocks schematic, noiseless): 87.43 dB against 92.31 dB for the
+       ideal loop, a loss of 4.89 dB, with no slip. The comparison with the model is listed in
+       signoff/pending as spectrum_model.
    * - 21
      - the blocks were run only at the four corners of the specification, so a block that stops working
        where process, supply, temperature and the passives cross would go unseen.
@@ -244,3 +243,50 @@ silently, and medium where a margin or a check was missing.
      - rows ota1_hold_pm and ota2_hold_pm in the CI run of 2026-12-24: ota1 83.1, 96.8, 89.5 and 74.8
        degrees at tt, ss_cold, ss_hot and ff_hot; the ota2 fault still read 25.1 degrees at tt and was
        caught.
+   * - 24
+     - (review row 19) the CI run of the drawn design took 92.5 minutes, and a rerun in a clean clone 114
+       minutes with two more ngspice runs beside it, of the 120 that a landing allows, before the model
+       bench at four corners, its fault's reruns, the decimator and the flow were in. The loop bench's three
+       mismatch samples, which start when the short benches free their cores, ended last while simulating
+       a 128-clock sine that no row reads.
+     - high
+     - a mismatch sample of the loop bench stops after the DC test, 234 clocks with the reset in place of
+       362; each parameter of the model comes from a block bench of a few minutes on one core, and no
+       fault reruns a whole-modulator bench.
+     - doc/records/ci-time.txt: the CI run of commit 0025009 in a clean clone, both configurations and both
+       planted faults, took 76 minutes, with the mismatch samples ending 65 to 68 minutes in after 2526 to
+       2660 s of analysis each, and the clocks of each whole-modulator bench in a table. The model bench
+       is not built, so a run within 100 minutes with it and its fault stays open in signoff/pending as
+       ci_time, with the estimate of what they add.
+   * - 25
+     - (review row 20) the spectrum record of row 20 needs 2125 clocks, about five and a quarter hours of
+       one core, longer than a working session, so it never ran after the slips were mended.
+     - medium
+     - the record is 1024 clocks of a -3 dBFS sine at 1250 Hz, two whole periods, after 13 clocks in reset
+       and 16 to settle, against the ideal loop on the same input and analysis. With 1024 points a bin is
+       625 Hz wide and the band holds bins 1 to 8: the tone's Blackman lobe on bins 0 to 4 is the signal,
+       and the mean power of bins 5 to 8 is scaled to all eight (measure::sndr_periodic_db, tests
+       periodic-1 to periodic-8). The loss against the ideal loop is the figure, because so short a
+       record reads the ideal loop itself differently with the tone's bin and phase.
+     - ``make review-spectrum`` (doc/records/review-spectrum.txt, 2026-12-24): 87.43 dB over 0 to 5 kHz
+       on transistors at tt (extracted integ1, the other blocks schematic, noiseless transient) against
+       92.31 dB for the ideal loop, a loss of 4.89 dB, within the 6 dB that separates a clean loop from
+       the 23 dB of row 20, and no slip in 1054 clocks; 10503 s of one core, partly beside a CI run. Where
+       the remaining 4.9 dB enters was not traced, since it is below the 6 dB at which the in-band error
+       is to be followed by 128-clock segment.
+   * - 26
+     - (review row 21) the comparator trip points spread with a sigma of 18.1 to 24.3 mV over 30 fixed-seed
+       samples, and the model takes the nominal trip points only, so no SNDR figure sees the spread.
+     - medium
+     - the model bench will also print the SNDR with each comparator's offset drawn from a fixed seed with
+       the measured sigma, beside model_sndr, and the datasheet will state the spread and its cost.
+     - not built yet: the model is listed in signoff/pending under model, and this figure as
+       comparator_offset_sndr.
+   * - 27
+     - (review row 22) after 16 clocks at 1.25 FS the loop stays clipped for some clocks once the input
+       returns to +0.25 FS, and nothing told a user how long an overload blinds the monitor.
+     - low
+     - the datasheet gives the recovery at each corner from the overload bench's printed codes.
+     - the overload bench's codes in the CI run of 2026-12-24 (integ1 extracted, other blocks schematic):
+       code 7 for 12 clocks after the step back at tt, 9 at ss_cold and ss_hot and 11 at ff_hot, and the
+       mean code within 0.45% FS from the 16th clock; the datasheet's section on overload.

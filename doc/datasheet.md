@@ -54,6 +54,17 @@ tt, 9 at ss_cold and ss_hot and 11 at ff_hot, then swings for a few clocks while
 be discarded. These figures come from the overload bench in the CI run of 2026-12-24 (integ1 extracted,
 the other blocks schematic).
 
+## Spectrum on transistors
+
+A record of 1024 clocks of a -3 dBFS sine at 1250 Hz, two whole periods, on the whole modulator at tt
+(integ1 extracted, the other blocks schematic, a noiseless transient) gives 87.4 dB SNDR over 0 to 5 kHz,
+against 92.3 dB for the ideal loop on the same input and analysis, a loss of 4.9 dB (make review-spectrum,
+2026-12-24). With 1024 points a bin is 625 Hz wide, the tone's Blackman lobe on bins 0 to 4 is the
+signal, and the mean power of bins 5 to 8 is scaled to the band's eight bins. So short a record is
+coarse, and what it reads for the ideal loop itself depends on the tone's bin and phase, so the loss
+against the ideal loop is the figure that counts. Device noise is not in the transient and comes on top
+(see the noise budget below).
+
 ## Capacitors and noise
 
 | capacitor | per side | built from |
