@@ -251,8 +251,8 @@ silently, and medium where a margin or a check was missing.
        a 128-clock sine that no row reads.
      - high
      - a mismatch sample of the loop bench stops after the DC test, 234 clocks with the reset in place of
-       362; each parameter of the model comes from a block bench of a few minutes on one core, and no
-       fault reruns a whole-modulator bench.
+       362; each parameter of the model, once built, will come from a block bench of a few minutes on one
+       core, and no fault reruns a whole-modulator bench.
      - doc/records/ci-time.txt: the CI run of commit 0025009 in a clean clone, both configurations and both
        planted faults, took 76 minutes, with the mismatch samples ending 65 to 68 minutes in after 2526 to
        2660 s of analysis each, and the clocks of each whole-modulator bench in a table. The model bench
