@@ -1,4 +1,8 @@
 CORES ?= $(shell nproc)
+# signoff starts runs in the order of the rows, one a slot; with a slot for each core the other benches
+# queue behind the loop's long runs while cores stand idle. With twice as many slots every core is kept
+# busy, and the priorities of the benches (nice) give the loop's corner runs, which end last, their cores
+JOBS ?= $(shell expr 2 \* $(CORES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps sim test unit signoff pending clean layout
@@ -12,9 +16,14 @@ sim: deps
 unit: deps
 	tclsh tests/all.tcl
 
+# the configurations run side by side, each into its own log, printed in turn once both have ended
 signoff: deps layout
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config -j $(CORES) || status=1; \
+	@mkdir -p build/logs; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config did not pass"; status=1; }; \
 	done; exit $$status
 
 pending:
@@ -117,6 +126,17 @@ review-dac1-charge: deps layout
 review-ota-curves: deps layout
 	$(RECORD) review-ota-curves signoff sim signoff/jersigma.toml ota_curves --corner tt,ss_cold,ss_hot,ff_hot -j 1
 
+# the behavioural model with its noise off on the record of review-spectrum, beside the ideal loop
+.PHONY: review-spectrum-model
+review-spectrum-model: deps layout
+	$(RECORD) review-spectrum-model env SPECTRUM_MODEL=only signoff sim signoff/jersigma.toml spectrum --corner tt --samples 0
+
+# model sndr against amplitude and over 30 seeds of the dac draw, at ff_hot, the corner of the lowest
+# model_sndr, and at ss_hot, the corner of the smallest clip
+.PHONY: review-model-sweep
+review-model-sweep: deps layout
+	$(RECORD) review-model-sweep signoff sim signoff/jersigma.toml model_sweep --corner ff_hot,ss_hot -j 2
+
 fault-swapped-tap-pair: deps
 	scripts/fault.sh tests/faults/swapped_tap_pair.patch fault-swapped-tap-pair loop --corner tt --samples 0
 
@@ -129,4 +149,4 @@ layout-png: build/layout/integ1.mag
 .PHONY: plots
 plots: deps
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
-	scripts/plots.sh
+	scripts/plots.sh $(RUNS)

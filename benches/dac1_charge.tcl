@@ -1,4 +1,5 @@
-# charge that each dac1 unit delivers in one phi2, mismatch off, for the behavioural model. Each side's
+# charge that each dac1 unit delivers in one phi2, and the sampling capacitance that the input sees, mismatch
+# off, for the behavioural model. Each side's
 # feedback capacitor is read late in every phi1, so that a clock's step is the charge that reached its
 # summing node. The thermometer turns one bit a clock, which changes the step by twice that bit's charge,
 # and an ideal current source adds a known charge in one phi2 to scale the steps. The capacitance between
@@ -14,6 +15,8 @@ set reset_clocks 8
 set known_charge 160e-15
 set known_width 160e-9
 set known_delay 30e-9
+# differential input step, sampled in one phi1
+set input_step 0.2
 # the feedback capacitor is read this long before phi2 begins, when phi1 has settled and no switch
 # touches the summing node
 set lead 10e-9
@@ -41,6 +44,11 @@ for {set k 0} {$k <= 14} {incr k} {
         lappend injected 1 0
     }
 }
+# the input step in the middle of three clocks at the last pattern, which turns no bit
+set last [lindex $patterns end]
+lappend patterns $last $last $last
+lappend injected 0 0 0
+set sampled [concat [lrepeat [expr {[llength $patterns] - 2}] 0] 1 0]
 set clocks [llength $patterns]
 set release [spice::release $reset_clocks]
 set stop [expr {($reset_clocks + $clocks + 0.5) * $period + 100e-9}]
@@ -72,6 +80,12 @@ foreach j [lsearch -all $injected 1] {
 }
 set injection [list "iknownp 0 xi1.sp pwl([join $points])" "iknownn xi1.sn 0 pwl([join $points])"]
 
+# input, raised in the phi2 before its clock and lowered in the phi2 of its clock, while the sampling
+# switches are open
+set j [lsearch $sampled 1]
+set input [spice::input [list 0 0 [expr {($reset_clocks + $j - 0.3) * $period}] $input_step \
+    [expr {($reset_clocks + $j + 0.7) * $period}] 0]]
+
 # integ2 is held in reset, where it loads v1 as in operation with its summing nodes at vcm, because over
 # the run it would integrate its way to the rails
 set load [list "vrs2 rs2 0 $vdd" "vrsb2 rsb2 0 0" \
@@ -81,7 +95,7 @@ set load [list "vrs2 rs2 0 $vdd" "vrsb2 rsb2 0 0" \
 
 set probes {v(p2) v(xi1.sp) v(xi1.sn) v(v1p) v(v1n)}
 set deck [join [list "dac1 charge bench" [spice::preamble {integ2}] ".param MC_MM_SWITCH=0" \
-    "vdd vdd 0 $vdd" [spice::references] [spice::clock $vdd] [spice::reset $vdd $release] [spice::zero_input] \
+    "vdd vdd 0 $vdd" [spice::references] [spice::clock $vdd] [spice::reset $vdd $release] $input \
     "xbias ib1 ib2 ib3 vdd 0 bias" \
     "xclk clk rst ib3 p1 p1b p1e p1eb p2 p2b strb rs rsb dclk c1 c1b c2 c2b vdd 0 clockgen" \
     {*}$thermometer \
@@ -123,6 +137,7 @@ foreach side {p n} {
     }
     set clocked [list $steps [lrange $patterns $warm_up end] [lrange $injected $warm_up end]]
     set response($side) [measure::known_step {*}$clocked]
+    set from_input($side) [measure::known_step $steps [lrange $patterns $warm_up end] [lrange $sampled $warm_up end]]
     set q($side) [measure::bit_charges {*}$clocked $known_charge]
     lappend charges {*}$q($side)
 }
@@ -137,3 +152,10 @@ puts "unit_fc = [format %.3f [expr {1e15 * $unit}]]"
 puts "spread_pct = [format %.4f $spread]"
 # differential feedback capacitance, wiring across it included, as the known charge sees it
 puts "cf_ff = [format %.1f [expr {2e15 * $known_charge / ($response(p) - $response(n))}]]"
+# sampling capacitance of one side, wiring included, as the input charge sees it; the input moves
+# each side by half the step, against the sense of a high bit
+set cs [expr {-2.0 * $known_charge * ($from_input(p) - $from_input(n)) / (($response(p) - $response(n)) * $input_step)}]
+if {$cs <= 0} {
+    error "dac1_charge: the input step moves v1 with a high bit, not against it"
+}
+puts "cs_ff = [format %.1f [expr {1e15 * $cs}]]"

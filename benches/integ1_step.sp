@@ -47,10 +47,10 @@ xi2 v1p v1n v2p v2n vcm vrefp vrefn ib2 p1 p1b p1e p1eb p2 p2b c1 c1b c2 c2b rs 
 .option reltol=1e-4 method=gear
 .control
 set num_threads=1
-save v(p2) v(p1e) v(v1p) v(v1n)
+save v(p2) v(p1e) v(v1p) v(v1n) v(v2p) v(v2n)
 tran 0.5n 16.5u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(p2) v(p1e) v(v1p) v(v1n)
+wrdata step.txt v(p2) v(p1e) v(v1p) v(v1n) v(v2p) v(v2n)
 .endc
 .end

@@ -2,6 +2,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib spice.tcl]
+source [file join $here .. lib parameters.tcl]
+source [file join $here .. lib model.tcl]
 
 set vdd [spice::env SIGNOFF_VDD]
 set period $spice::period
@@ -14,6 +16,9 @@ set sine_clocks 128
 set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne {}}]
 if {$sample} {
     set sine_clocks 0
+    # the corner runs set the wall time of CI, so a sample yields to them; it ends second, so the
+    # start-up and overload benches yield to it in turn
+    set spice::niceness 5
 }
 # a short run for timing only: LOOP_TIMING=N simulates N clocks in all and prints run statistics
 set timing [expr {[info exists env(LOOP_TIMING)] ? $env(LOOP_TIMING) : 0}]
@@ -54,6 +59,12 @@ set control [join [concat [list "save [join $saves]" "tran 1n $stop 0 20n"] $mea
     "set wr_singlescale" "set wr_vecnames" "wrdata codes.txt v(dclk) v(xdut.strb) [join $bits]" \
     "rusage totiter traniter tranpoints trancuriters time"]] \n]
 
+# the model's block simulations run beside the transient at a corner run, each on its own thread; the
+# model bench at the same corner runs the same decks, and whichever starts a deck first simulates it
+set compare [expr {!$sample && !$timing}]
+if {$compare} {
+    set jobs [parameters::start [file join [spice::env SIGNOFF_DIR] blocks]]
+}
 set log [spice::run loop [spice::modulator "loop bench" $vdd $stop $body $control]]
 if {$timing} {
     dict for {name value} [spice::statistics $log] {
@@ -84,4 +95,18 @@ if {$sine_clocks} {
     puts "missing_codes = [measure::missing_codes $sine]"
 }
 puts "slips = [llength $slips]"
+
+# the model at this corner with the same dc input, reset and window
+if {$compare} {
+    lassign [parameters::collect [parameters::wait $jobs] 1] parameters figures
+    set options [dict create clocks [expr {$settle_clocks + $dc_clocks}] reset_clocks $reset_clocks \
+        dc $input_dc amplitude 0 frequency 0]
+    set result [model::simulate $parameters $options [file join [spice::env SIGNOFF_DIR] model]]
+    set model_mean [measure::mean_code [dict get $result codes] $settle_clocks $dc_clocks]
+    puts "model_mean_code = [format %.4f $model_mean]"
+    # the row bounds the size of the difference, so its figure is unsigned; the sign says which reads higher
+    set difference [expr {[measure::error_pct_fs $model_mean $input_dc] - [measure::error_pct_fs $mean $input_dc]}]
+    puts "model_minus_transistors_pct_fs = [format %.4f $difference]"
+    puts "agreement_pct_fs = [format %.4f [expr {abs($difference)}]]"
+}
 puts "power_uw = [format %.2f $power]"

@@ -70,6 +70,8 @@ set coarse = $curplot
 let out1 = v(out1p) - v(out1n)
 let out2 = v(out2p) - v(out2n)
 let drive = v(drive)
+* the model takes each output's clip from the ends of this sweep
+wrdata ota_coarse.txt out1 out2
 let low1 = 1e99
 let high1 = 1e99
 let low2 = 1e99

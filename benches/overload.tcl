@@ -5,6 +5,8 @@ source [file join $here .. lib measure.tcl]
 source [file join $here .. lib spice.tcl]
 
 set vdd [spice::env SIGNOFF_VDD]
+# the loop's corner runs set the wall time of CI, so this bench yields to them
+set spice::niceness 19
 set period $spice::period
 # the overload itself sets the state, so rst is held only briefly
 set reset_clocks 2

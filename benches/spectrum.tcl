@@ -2,6 +2,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib spice.tcl]
+source [file join $here .. lib parameters.tcl]
+source [file join $here .. lib model.tcl]
 
 set vdd [spice::env SIGNOFF_VDD]
 set period $spice::period
@@ -21,6 +23,37 @@ set sine_peak [expr {0.8 * 10 ** (-3 / 20.0)}]
 set frequency [expr {$periods / ($sine_clocks * $period)}]
 set band 5000.0
 set bits {v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)}
+
+# SPECTRUM_MODEL=only runs the behavioural model at this corner in place of the transistors, its noise off,
+# on the same sine and analysis, beside the ideal loop
+if {[info exists env(SPECTRUM_MODEL)]} {
+    if {$env(SPECTRUM_MODEL) ne "only"} {
+        error "spectrum: SPECTRUM_MODEL is '$env(SPECTRUM_MODEL)', not 'only'"
+    }
+    set dir [spice::env SIGNOFF_DIR]
+    lassign [parameters::collect [parameters::wait [parameters::start [file join $dir blocks]]] 1] parameters figures
+    foreach name {ktc_rms thermal_rms flicker_rms} { dict set parameters $name 0.0 }
+    # as on transistors, the sine's zero phase is where the first clock after settling begins, and each
+    # clock takes its input where phi1 ends, half a clock later
+    set start [expr {$settle_clocks - 0.5}]
+    set options [dict create clocks [expr {$settle_clocks + $sine_clocks}] reset_clocks $reset_clocks \
+        dc 0 amplitude $sine_peak frequency $frequency start $start]
+    set result [model::simulate $parameters $options [file join $dir model]]
+    set codes [lrange [dict get $result codes] $settle_clocks end]
+    set rate [expr {1.0 / $period}]
+    set pi [expr {acos(-1)}]
+    set inputs {}
+    for {set n 0} {$n < $settle_clocks + $sine_clocks} {incr n} {
+        lappend inputs [expr {$n < $settle_clocks ? 0.0 : $sine_peak * sin(2.0 * $pi * $frequency * ($n - $start) * $period)}]
+    }
+    set ideal [lrange [measure::ideal_loop $inputs] $settle_clocks end]
+    set model_sndr [measure::sndr_periodic_db [lmap code $codes {measure::code_volts $code}] $rate $band $periods]
+    set ideal_sndr [measure::sndr_periodic_db [lmap code $ideal {measure::code_volts $code}] $rate $band $periods]
+    puts "model_sndr_db = [format %.2f $model_sndr]"
+    puts "ideal_sndr_db = [format %.2f $ideal_sndr]"
+    puts "model_loss_db = [format %.2f [expr {$ideal_sndr - $model_sndr}]]"
+    exit 0
+}
 
 # the sine starts at zero phase on the rising clock edge that begins the first clock after settling
 set release [spice::release $reset_clocks]

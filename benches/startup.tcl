@@ -4,6 +4,8 @@ source [file join $here .. lib measure.tcl]
 source [file join $here .. lib spice.tcl]
 
 set vdd [spice::env SIGNOFF_VDD]
+# the loop's corner runs set the wall time of CI, so this bench yields to them
+set spice::niceness 19
 set tol 0.02
 # the bias core's resistor carries the reference current, so its voltage tracks that current
 set bias_node xdut.xbias.ns

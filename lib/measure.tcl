@@ -406,31 +406,45 @@ proc measure::ktc_v2 {temp_c cs cdac osr} {
 
 # spectrum
 
-# powers of bins 0 to top of one sample a clock, blackman-windowed. The mean is taken out first, so that
-# an offset does not leak into the lobe of a tone near dc.
-proc measure::blackman_powers {samples top} {
-    set count [llength $samples]
+# the mean of values and the values less their mean under a blackman window, as {mean windowed}. The mean
+# is taken out first, so that an offset does not leak into the lobe of a tone near dc. what names a value
+# in the error for one that is not a number.
+proc measure::blackman_window {values what} {
+    set count [llength $values]
     set sum 0.0
     set index 0
-    foreach value $samples {
+    foreach value $values {
         if {![number $value]} {
-            error "measure: sample $index is '$value', not a number"
+            error "measure: $what $index is '$value', not a number"
         }
         set sum [expr {$sum + $value}]
         incr index
     }
     set mean [expr {$sum / $count}]
+    set pi [expr {acos(-1)}]
+    set windowed {}
+    set n 0
+    foreach value $values {
+        set phase [expr {2.0 * $pi * $n / $count}]
+        lappend windowed [expr {(0.42 - 0.5 * cos($phase) + 0.08 * cos(2.0 * $phase)) * ($value - $mean)}]
+        incr n
+    }
+    return [list $mean $windowed]
+}
 
-    # window and twiddles
+# powers of bins 0 to top of one sample a clock, blackman-windowed with the mean taken out
+proc measure::blackman_powers {samples top} {
+    set count [llength $samples]
+    set windowed [lindex [blackman_window $samples sample] 1]
+
+    # twiddles
     set pi [expr {acos(-1)}]
     set cosines {}
     set sines {}
-    set windowed {}
-    foreach value $samples {
-        set phase [expr {2.0 * $pi * [llength $cosines] / $count}]
+    for {set n 0} {$n < $count} {incr n} {
+        set phase [expr {2.0 * $pi * $n / $count}]
         lappend cosines [expr {cos($phase)}]
         lappend sines [expr {sin($phase)}]
-        lappend windowed [expr {(0.42 - 0.5 * cos($phase) + 0.08 * cos(2.0 * $phase)) * ($value - $mean)}]
     }
 
     set powers {}
@@ -514,16 +528,26 @@ proc measure::sndr_periodic_db {samples rate band periods} {
     }
 
     set powers [blackman_powers $samples $last]
+    lassign [tone_and_noise $powers $periods $lobe 1 $last] signal noise
+    return [expr {10.0 * log10($signal / $noise)}]
+}
+
+# power of a tone's lobe, and of the noise in bins first to last outside it, scaled to the whole band of
+# last bins; a tone that does not stand above the noise, or a band without noise, fails
+proc measure::tone_and_noise {powers tone lobe first last} {
     set signal 0.0
     set noise 0.0
     set bins 0
     for {set k 0} {$k <= $last} {incr k} {
-        if {abs($k - $periods) <= $lobe} {
+        if {abs($k - $tone) <= $lobe} {
             set signal [expr {$signal + [lindex $powers $k]}]
-        } elseif {$k > 0} {
+        } elseif {$k >= $first} {
             set noise [expr {$noise + [lindex $powers $k]}]
             incr bins
         }
+    }
+    if {$bins == 0} {
+        error "measure: the band holds no bin outside the tone's lobe"
     }
     set noise [expr {$noise * $last / double($bins)}]
     if {$signal <= $noise} {
@@ -532,7 +556,7 @@ proc measure::sndr_periodic_db {samples rate band periods} {
     if {$noise == 0} {
         error "measure: the band holds no noise, so the sndr has no bound"
     }
-    return [expr {10.0 * log10($signal / $noise)}]
+    return [list $signal $noise $bins]
 }
 
 # codes of the ideal loop for one differential input a clock, with a = 1/2, b = 2 and both integrators
@@ -720,4 +744,115 @@ proc measure::spread_pct {values} {
         set largest [expr {max($largest, abs($value - $mean))}]
     }
     return [list $mean [expr {100.0 * $largest / abs($mean)}]]
+}
+
+# decimated words
+
+# discrete fourier transform of a record whose length is a power of two, radix 2 in place
+proc measure::fft {real imaginary} {
+    set count [llength $real]
+    if {$count < 2 || ($count & ($count - 1)) != 0 || [llength $imaginary] != $count} {
+        error "measure: the fft needs two equal lists of a power of two values, not [llength $real] and [llength $imaginary]"
+    }
+
+    # bit-reversed order
+    set j 0
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {$i < $j} {
+            set swap [lindex $real $i]
+            lset real $i [lindex $real $j]
+            lset real $j $swap
+            set swap [lindex $imaginary $i]
+            lset imaginary $i [lindex $imaginary $j]
+            lset imaginary $j $swap
+        }
+        set bit [expr {$count >> 1}]
+        while {$j & $bit} {
+            set j [expr {$j ^ $bit}]
+            set bit [expr {$bit >> 1}]
+        }
+        set j [expr {$j | $bit}]
+    }
+
+    # twiddles
+    set pi [expr {acos(-1)}]
+    set cosines {}
+    set sines {}
+    for {set k 0} {$k < $count / 2} {incr k} {
+        lappend cosines [expr {cos(2.0 * $pi * $k / $count)}]
+        lappend sines [expr {-sin(2.0 * $pi * $k / $count)}]
+    }
+
+    # butterflies
+    for {set span 1} {$span < $count} {set span [expr {2 * $span}]} {
+        set size [expr {2 * $span}]
+        set stride [expr {$count / $size}]
+        for {set k 0} {$k < $span} {incr k} {
+            set wr [lindex $cosines [expr {$k * $stride}]]
+            set wi [lindex $sines [expr {$k * $stride}]]
+            for {set a $k} {$a < $count} {incr a $size} {
+                set b [expr {$a + $span}]
+                set br [lindex $real $b]
+                set bi [lindex $imaginary $b]
+                set tr [expr {$wr * $br - $wi * $bi}]
+                set ti [expr {$wr * $bi + $wi * $br}]
+                set ar [lindex $real $a]
+                set ai [lindex $imaginary $a]
+                lset real $a [expr {$ar + $tr}]
+                lset imaginary $a [expr {$ai + $ti}]
+                lset real $b [expr {$ar - $tr}]
+                lset imaginary $b [expr {$ai - $ti}]
+            }
+        }
+    }
+    return [list $real $imaginary]
+}
+
+# sndr over 0 to band of decimated words, the filter's droop left in. The tone is the largest bin above
+# the dc bins 0 to 3, and the signal is its blackman main lobe, the tone's bin and three either side. The
+# other bins from 4 to the band edge are noise, scaled to every bin of the band, 1 to the edge. The mean is
+# taken out before the window and returned as the offset.
+# The record must hold a whole number of the tone's periods, because a tone half a bin off reads no more
+# than 55 dB from the window's leakage alone.
+proc measure::words_sndr {words rate band} {
+    set lobe 3
+    set count [llength $words]
+    if {$count < 4096} {
+        error "measure: $count words, at least 4096 are needed"
+    }
+    if {($count & ($count - 1)) != 0} {
+        error "measure: $count words, the fft needs a power of two"
+    }
+    lassign [blackman_window $words word] offset windowed
+    set last [band_bins $count $rate $band]
+
+    # spectrum
+    lassign [fft $windowed [lrepeat $count 0.0]] real imaginary
+    set powers {}
+    for {set k 0} {$k <= $count / 2} {incr k} {
+        lappend powers [expr {[lindex $real $k] ** 2 + [lindex $imaginary $k] ** 2}]
+    }
+
+    # tone, signal and noise
+    set tone [expr {$lobe + 1}]
+    for {set k $tone} {$k <= $last} {incr k} {
+        if {[lindex $powers $k] > [lindex $powers $tone]} { set tone $k }
+    }
+    if {$tone - $lobe <= $lobe} {
+        error "measure: the tone at bin $tone has its lobe in the dc bins 0 to $lobe"
+    }
+    if {$tone + $lobe > $last} {
+        error "measure: the tone at bin $tone has its lobe past the band edge at bin $last"
+    }
+    # the dc bins 0 to lobe count neither as signal nor as noise
+    lassign [tone_and_noise $powers $tone $lobe [expr {$lobe + 1}] $last] signal noise counted
+    return [dict create \
+        sndr_db [expr {10.0 * log10($signal / $noise)}] \
+        offset $offset \
+        tone_hz [expr {$tone * double($rate) / $count}] \
+        tone_bin $tone \
+        signal_bins [list [expr {$tone - $lobe}] [expr {$tone + $lobe}]] \
+        noise_bins $counted \
+        band_bins $last \
+        powers $powers]
 }

@@ -4,6 +4,11 @@ namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 1.5625e-6
     variable delays {}
+    # finished ngspice runs, by key
+    variable runs [file join $root build runs]
+    # priority (nice) of this bench's ngspice runs: the loop's corner runs set the wall time of CI and
+    # keep 0; the benches that yield to them set their own level
+    variable niceness 0
 }
 
 proc spice::env {name} {
@@ -32,16 +37,11 @@ proc spice::extracted {cell} {
     set fh [open $path r]
     set text [read $fh]
     close $fh
-    set body {}
-    set inside 0
-    foreach line [split [string map [list "\n+" " "] $text] \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set inside 1 }
-        if {$inside} { lappend body $line }
-        if {$inside && [regexp -nocase {^\.ends} $line]} { break }
-    }
-    if {$body eq {}} {
+    set cells [lindex [subcircuits $text] 0]
+    if {![dict exists $cells [string tolower $cell]]} {
         error "spice: $path holds no $cell; list it in the bench's cells"
     }
+    set body [split [dict get $cells [string tolower $cell]] \n]
     set calls 0
     set wiring 0
     foreach line $body {
@@ -55,22 +55,30 @@ proc spice::extracted {cell} {
     return [join $body \n]
 }
 
-# runs one deck in the bench's folder and returns its log; any ngspice error voids the run
-proc spice::run {name text} {
+# runs one deck in the bench's folder and returns its log; any ngspice error voids the run. With keep,
+# or with SPICE_KEEP=1 in the environment, a run of the same deck is taken from build/runs.
+proc spice::run {name text {keep 0}} {
+    variable runs
     set dir [env SIGNOFF_DIR]
+    set init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
     set fh [open [file join $dir .spiceinit] w]
-    puts $fh "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    puts $fh $init
     close $fh
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set fh [open $deck w]
     puts $fh $text
     close $fh
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b -o $log $deck 2>@1} message]
-    cd $here
-    if {$failed} {
+    set outputs [lassign [outputs $text] keepable]
+    set keep [expr {$keep || ([info exists ::env(SPICE_KEEP)] && $::env(SPICE_KEEP) eq "1")}]
+    if {$keep && $keepable} {
+        set store [file join $runs [key "$init\n$text"]]
+        file mkdir $runs
+        set message [kept_run $store $dir $deck $log $outputs]
+    } else {
+        set message [simulate $dir $deck $log]
+    }
+    if {$message ne {}} {
         error "spice: ngspice failed on $name: $message"
     }
     set fh [open $log r]
@@ -82,6 +90,188 @@ proc spice::run {name text} {
         }
     }
     return $log
+}
+
+# runs ngspice on a deck in dir; returns its error message, or nothing when it ran
+proc spice::simulate {dir deck log} {
+    variable niceness
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec nice -n $niceness ngspice -b -o $log $deck 2>@1} message]
+    cd $here
+    return [expr {$failed ? $message : {}}]
+}
+
+# a kept run is stored under build/runs, under a key of what it reads, and a later run of the same deck
+# takes the stored log and data files in place of simulating again. So the model bench and the loop
+# bench at one corner, which run the same five block decks, simulate them once, and the strobe delay is
+# taken once at a corner for every whole-modulator bench. A run that another process is making is
+# waited for; one whose process has ended without storing it is made again.
+proc spice::kept_run {store dir deck log outputs} {
+    set claim $store.claim
+    while {1} {
+        if {[file isdirectory $store]} {
+            file copy -force [file join $store log] $log
+            foreach output $outputs {
+                file copy -force [file join $store $output] [file join $dir $output]
+            }
+            return {}
+        }
+        if {![catch {open $claim {WRONLY CREAT EXCL}} fh]} {
+            puts $fh [pid]
+            close $fh
+            set message [simulate $dir $deck $log]
+            if {$message eq {}} {
+                set staging $store.[pid]
+                file mkdir $staging
+                file copy -force $log [file join $staging log]
+                foreach output $outputs {
+                    set path [file join $dir $output]
+                    if {![file exists $path]} {
+                        set message "the deck wrote no $output"
+                        break
+                    }
+                    file copy -force $path [file join $staging $output]
+                }
+                # a rename is atomic, so no reader sees a store half written
+                if {$message ne {} || [catch {file rename $staging $store}]} {
+                    file delete -force $staging
+                }
+            }
+            file delete -force $claim
+            return $message
+        }
+        # the claim of another process: wait while it lives, or take over a claim whose process ended
+        set owner {}
+        catch {
+            set fh [open $claim r]
+            set owner [string trim [read $fh]]
+            close $fh
+        }
+        if {$owner ne {} && ![file exists /proc/$owner]} {
+            file delete -force $claim
+            continue
+        }
+        after 5000
+    }
+}
+
+# files that a deck writes besides its log: the literal names of its wrdata lines, after 1 for a deck
+# that can be kept. A deck that writes in any other way, or names a file through a variable, gives 0.
+proc spice::outputs {text} {
+    set outputs {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^(write|wrs2p|shell|fprint|print\s.*>|echo\s.*>)} $line]} {
+            return 0
+        }
+        if {[regexp -nocase {^wrdata\s+(\S+)} $line -> name]} {
+            if {[string first \$ $name] >= 0 || [string first \{ $name] >= 0} {
+                return 0
+            }
+            lappend outputs $name
+        }
+    }
+    return [list 1 {*}[lsort -unique $outputs]]
+}
+
+# key of a deck: a hash of its text with every included file that is not the kit's written out in full,
+# and with signoff's netlist cut to the subcircuits that the deck reaches, comments left out. Two benches
+# whose decks differ only in where their header and cells lie, or in cells that the deck never calls,
+# share a key.
+proc spice::key {text} {
+    set netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? [file normalize $::env(SIGNOFF_NETLIST)] : {}}]
+    set expanded [expand $text $netlist 0]
+    set cells {}
+    set outside {}
+    if {$netlist ne {}} {
+        lassign [subcircuits [read_file $netlist]] cells outside
+    }
+    set reached {}
+    set pending [calls $expanded]
+    while {$pending ne {}} {
+        set pending [lassign $pending cell]
+        if {$cell in $reached || ![dict exists $cells $cell]} continue
+        lappend reached $cell
+        lappend pending {*}[calls [dict get $cells $cell]]
+    }
+    set parts [list $expanded $outside]
+    foreach cell [lsort $reached] {
+        lappend parts [dict get $cells $cell]
+    }
+    return [lindex [exec sha256sum << [join $parts \n]] 0]
+}
+
+proc spice::read_file {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# a deck with its includes written out, but for the kit's files, which are named by path, and the
+# netlist, which the key takes apart
+proc spice::expand {text netlist depth} {
+    if {$depth > 8} {
+        error "spice: includes nested more than 8 deep"
+    }
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+["']?([^"'\s]+)} $line -> path]} {
+            set path [file normalize $path]
+            if {$path eq $netlist} {
+                lappend lines "* netlist"
+                continue
+            }
+            if {![kit_file $path]} {
+                lappend lines "* include [file tail $path]" [expand [read_file $path] $netlist [expr {$depth + 1}]]
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc spice::kit_file {path} {
+    return [expr {[info exists ::env(PDK_ROOT)] && [string match "[file normalize $::env(PDK_ROOT)]/*" $path]}]
+}
+
+# the subcircuits of a netlist as a dict of name and body, and its lines outside them; comments and
+# blank lines are left out and continuation lines joined
+proc spice::subcircuits {text} {
+    set cells {}
+    set outside {}
+    set name {}
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} continue
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {
+            set name [string tolower $cell]
+            dict set cells $name $line
+            continue
+        }
+        if {$name ne {}} {
+            dict append cells $name \n$line
+            if {[regexp -nocase {^\.ends} $line]} { set name {} }
+            continue
+        }
+        lappend outside $line
+    }
+    return [list $cells [join $outside \n]]
+}
+
+# names of the subcircuits that a text calls: the last word of each x line that is not a parameter
+proc spice::calls {text} {
+    set names {}
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        if {![regexp -nocase {^\s*x} $line]} continue
+        set words [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
+        if {[llength $words] > 1} {
+            lappend names [string tolower [lindex $words end]]
+        }
+    }
+    return [lsort -unique $names]
 }
 
 # run statistics that rusage printed into a log: iterations, time points and cpu seconds
@@ -214,7 +404,15 @@ print strobe_delay
 .end
 }]
     set deck [string map [list @HALF@ [expr {$vdd / 2.0}]] $deck]
-    set log [run strobe_delay $deck]
+    # at full priority, because a loop corner run may be waiting for it
+    variable niceness
+    set own $niceness
+    set niceness 0
+    set failed [catch {run strobe_delay $deck 1} log]
+    set niceness $own
+    if {$failed} {
+        error $log
+    }
     source [file join $::spice::root lib measure.tcl]
     set delay [dict get [measure::read_figures $log strobe_delay] strobe_delay]
     if {$delay < 50e-9 || $delay > 700e-9} {

@@ -23,7 +23,7 @@ foreach file {signoff/jersigma.limits.toml signoff/jersigma.toml} {
             set inside [expr {[string trim $line] eq {[[spec]]}}]
             continue
         }
-        if {[regexp {^(name|min|max|unit|stretch)\s*=\s*"?([^"]*)"?\s*$} $line -> key value] && $inside} {
+        if {[regexp {^(name|figure|min|max|unit|stretch)\s*=\s*"?([^"]*)"?\s*$} $line -> key value] && $inside} {
             dict set row $key $value
         }
         if {[regexp {^corners\s*=\s*\[(.*)\]} $line -> list] && $inside} {
@@ -87,6 +87,15 @@ foreach row $rows {
         lappend cells [expr {$cell eq {} ? "not run" : [join $cell {, }]}]
     }
     set from [expr {[dict exists $sources $name] ? [dict get $sources $name] : "no figure"}]
+    # what made the figure, where it is not the netlist that a bench simulated
+    if {$from ne "no figure"} {
+        switch -glob -- [dict get $row figure] {
+            model.* { set from "model, its parameters from $from" }
+            loop.agreement* { set from "model against $from" }
+            decimator.* { set from "RTL in Icarus" }
+            flow.* { set from "routed sky130hd layout" }
+        }
+    }
     lappend lines "| $name | $limit | [join $cells { | }] | $from |"
 }
 set table [join $lines \n]

@@ -485,6 +485,85 @@ test periodic-8 {an offset does not count} -body {
     format %.2f [measure::sndr_periodic_db [lmap v [tones 1024 {1.0 2 1e-3 7}] {expr {$v + 0.3}}] 640e3 5e3 2]
 } -result 56.99
 
+# decimated words at 20 kHz: 4096 words put 4.88 Hz in a bin, the band edge on bin 1024 and 1 kHz near bin 205
+
+test fft-1 {a cosine on bin 3 of 16 gives 8 on bins 3 and 13 and nothing elsewhere} -body {
+    set pi [expr {acos(-1)}]
+    set record [lmap n [lsearch -all [lrepeat 16 x] x] {expr {cos(2 * $pi * 3 * $n / 16)}}]
+    lassign [measure::fft $record [lrepeat 16 0.0]] real imaginary
+    lmap re $real im $imaginary {format %.6f [expr {hypot($re, $im)}]}
+} -result {0.000000 0.000000 0.000000 8.000000 0.000000 0.000000 0.000000 0.000000 0.000000 0.000000 0.000000 0.000000 0.000000 8.000000 0.000000 0.000000}
+
+test fft-2 {a sine on bin 1 of 8 turns up as -4j on bin 1} -body {
+    set pi [expr {acos(-1)}]
+    set record [lmap n {0 1 2 3 4 5 6 7} {expr {sin(2 * $pi * $n / 8)}}]
+    lassign [measure::fft $record [lrepeat 8 0.0]] real imaginary
+    list [expr {abs([lindex $real 1]) < 1e-9}] [format %.6f [lindex $imaginary 1]] [format %.6f [lindex $imaginary 7]]
+} -result {1 -4.000000 4.000000}
+
+test fft-3 {a length that is no power of two, or unequal lists, fail} -body {
+    list [catch {measure::fft [lrepeat 12 0.0] [lrepeat 12 0.0]} message] $message \
+        [catch {measure::fft [lrepeat 8 0.0] [lrepeat 4 0.0]} message] $message
+} -match glob -result {1 {measure: the fft needs*12 and 12} 1 {measure: the fft needs*8 and 4}}
+
+# a tone of 1e5 on bin 205 over white noise of variance 100^2: the band is half of the 10 kHz up to half
+# the rate, so it holds 100^2 / 2 of noise against the tone's 1e10 / 2, 60 dB
+proc noisy_words {sigma {sines {1e5 205}}} {
+    set step [expr {sqrt(12) * $sigma}]
+    tones 4096 $sines [lmap v [uniform 7 4096] {expr {$step * $v}}]
+}
+
+test words-1 {a tone over white noise of known power reads 60 dB within 0.5 dB, its tone at 1000.98 Hz} -body {
+    set result [measure::words_sndr [noisy_words 100] 20e3 5e3]
+    list [expr {abs([dict get $result sndr_db] - 60.0) < 0.5}] [format %.2f [dict get $result tone_hz]] \
+        [dict get $result signal_bins] [dict get $result noise_bins]
+} -result {1 1000.98 {202 208} 1014}
+
+test words-2 {half the noise power reads 3.01 dB higher} -body {
+    set once [dict get [measure::words_sndr [noisy_words 100] 20e3 5e3] sndr_db]
+    set half [dict get [measure::words_sndr [noisy_words [expr {100 / sqrt(2)}]] 20e3 5e3] sndr_db]
+    list [expr {abs($half - $once - 3.01) < 0.3}] [format %.2f [expr {$half - $once}]]
+} -result {1 3.01}
+
+test words-3 {a larger tone at 7 kHz is not the signal, the tone in the band is} -body {
+    set alone [measure::words_sndr [noisy_words 100] 20e3 5e3]
+    set both [measure::words_sndr [noisy_words 100 {1e5 205 2e5 1434}] 20e3 5e3]
+    list [format %.2f [dict get $both tone_hz]] [format %.3f [expr {[dict get $both sndr_db] - [dict get $alone sndr_db]}]]
+} -result {1000.98 0.000}
+
+test words-4 {an offset comes back apart and leaves the sndr} -body {
+    set words [noisy_words 100]
+    set mean [expr {[tcl::mathop::+ {*}$words] / 4096.0}]
+    set plain [measure::words_sndr $words 20e3 5e3]
+    set shifted [measure::words_sndr [lmap v $words {expr {$v + 12345.6}}] 20e3 5e3]
+    list [format %.4f [expr {[dict get $shifted offset] - $mean}]] \
+        [format %.4f [expr {[dict get $shifted sndr_db] - [dict get $plain sndr_db]}]]
+} -result {12345.6000 0.0000}
+
+test words-5 {a spur at -60 dBc alone is the noise of 1014 bins scaled to the 1024 of the band, 59.96 dB} -body {
+    format %.2f [dict get [measure::words_sndr [tones 4096 {1e5 205 1e2 500}] 20e3 5e3] sndr_db]
+} -result 59.96
+
+test words-9 {a tone half a bin off its bin reads the 55.00 dB of the window's leakage} -body {
+    format %.2f [dict get [measure::words_sndr [tones 4096 {1e5 205.5}] 20e3 5e3] sndr_db]
+} -result 55.00
+
+test words-6 {4095 words, or a count that is no power of two, fail} -body {
+    list [catch {measure::words_sndr [lrange [noisy_words 100] 1 end] 20e3 5e3} message] $message \
+        [catch {measure::words_sndr [concat [noisy_words 100] [lrepeat 904 0]] 20e3 5e3} message] $message
+} -result {1 {measure: 4095 words, at least 4096 are needed} 1 {measure: 5000 words, the fft needs a power of two}}
+
+test words-7 {a word that is no number fails} -body {
+    measure::words_sndr [lreplace [noisy_words 100] 17 17 0x1g] 20e3 5e3
+} -returnCodes error -result {measure: word 17 is '0x1g', not a number}
+
+test words-8 {a tone in the dc bins, one at the band edge, or none fails} -body {
+    lmap record [list [tones 4096 {1e5 5 1e2 500}] [tones 4096 {1e5 1022 1e2 500}] [noisy_words 100 {}]] {
+        catch {measure::words_sndr $record 20e3 5e3} message
+        set message
+    }
+} -match glob -result {{*tone at bin 5 has its lobe in the dc bins 0 to 3} {*tone at bin 1022 has its lobe past the band edge at bin 1024} {*no tone stands above*}}
+
 test ideal-1 {+0.4 V gives a mean code of 5.25, -0.4 V one of 1.75} -body {
     lmap input {0.4 -0.4} {
         set mean [measure::mean_code [measure::ideal_loop [lrepeat 416 $input]] 16 400]
