@@ -105,14 +105,21 @@ silently, and medium where a margin or a check was missing.
      - a routing error of 0.5 fF rms between the DAC1 bits and the summing nodes is five unit sigmas and
        would take SNDR below 68 dB, while the model draws only the kit's statistics and every row passes.
      - high
-     - the model will take each DAC1 bit's charge from the extracted integ1, times the seed-1 mismatch.
-     - not built yet: listed in signoff/pending as dac1_extracted_charge.
+     - the model takes each DAC1 bit's charge, and the sampling capacitance that the input sees, from the
+       extracted integ1 at its corner (dac1_charge, wiring included, mismatch off), times its own seed-1
+       draw.
+     - row model_sndr at every corner; the planted fault dac1_unit_small (one DAC1 unit drawn 9 x 9 um in
+       the layout script) must miss it through the measured charges. A ``signoff sim`` run of the model
+       bench at tt in a patched copy read 45.66 dB against 79.75 dB unpatched (2026-12-24).
    * - 11
      - ota1 gain halving at the signal peak gives a -66 dBc third harmonic in band, which a model with one
        gain figure cannot show.
      - high
-     - the model will take ota1 gain against differential output over +-0.7 V at each corner.
-     - not built yet: listed in signoff/pending as ota1_gain_curve.
+     - the model takes the gain of ota1 and ota2 against differential output over +-0.9 V at its corner,
+       in 50 mV steps, from open-loop DC sweeps with the extracted ota1, and each OTA's clip from the same
+       sweep run to saturation.
+     - row model_sndr at every corner (benches/model.tcl and lib/parameters.tcl); tests curve-1 and
+       curve-2 in tests/parameters.test.
    * - 12
      - a constant-gm bias that never starts is steady, so a start-up time judged against its own final value
        passes at the dead state.
@@ -136,24 +143,31 @@ silently, and medium where a margin or a check was missing.
        the second run. Both runs read +0.0714% FS with no slip and no missing code, a difference of 0.0000%
        FS against the 0.3% FS allowed (doc/records/review-saved-nodes-fewer.txt and
        review-saved-nodes-more.txt, schematic, run before the parameterised switch gave way to the
-       fixed-size switch cells)
+       fixed-size switch cells); row agreement at every corner: in the CI run of commit b8c7f14 the model
+       read 0.0714 to 0.2143% FS below the transistors (0.2143% FS at ss_hot), against the 1% FS
+       allowed.
    * - 14
      - (review row 11) planted faults rerun their row at every corner, so a circuit fault aimed at the loop bench would take
        CI past an hour.
      - medium
      - no fault reruns the loop bench; the swapped tap pair stays a make target.
-     - the two planted faults are aimed at short checks: ota2_nulling_shorted reruns the ota2_ac deck
-       (row ota2_hold_pm) and cf1_top_plate_open reruns LVS of integ1; the wall time of CI with both
-       configurations and both faults is in doc/records/ci-time.txt. The model and logic faults wait for
-       their parts, listed in signoff/pending.
+     - the four planted faults are aimed at short checks: ota2_nulling_shorted reruns the ota2_ac deck
+       (row ota2_hold_pm), cf1_top_plate_open reruns LVS of integ1, dac1_unit_small reruns the model bench
+       (row model_sndr) and comb_narrow the decimator bench (row decimator); the wall time of CI with both
+       configurations and every fault is in doc/records/ci-time.txt.
    * - 15
      - (review row 12) the seed-1 draw of the DAC units would follow the netlist's order, so an extracted or renumbered
        netlist draws again, and a charge measured with mismatch on and multiplied by a draw counts the
        mismatch twice.
      - medium
-     - the model will take the bit charges with mismatch off and draw each unit's error from its own seed-1
-       generator, keyed by the unit's name and scaled by the kit's sigma for its area.
-     - not built yet: listed in signoff/pending under model and dac1_extracted_charge.
+     - the model takes the bit charges with mismatch off and draws each unit's error from its own seed-1
+       generator (parameters::normal, a hash of the seed and the unit's name), where a unit is named by its
+       cell, its two plates and its place among the units on the same plates, and scales it by the kit's
+       sigma for the unit's area, read from the kit's model files through the corner's header.
+     - tests draw-1 to draw-10 in tests/parameters.test: a reordered and renumbered extracted netlist gives
+       every unit the same error, two units on the same plates keep their pair when their lines swap, the
+       kit's sigma of a 10 x 10 um unit is 4.63e-4 at tt, and 3000 drawn units have that sigma within
+       5%.
    * - 16
      - (review row 13) layout keys alone leave the command benches on the schematic integ1, which once drawn has lost its
        wire loads, and the noise bench reads Cs1 and Cdac1 from the schematic file.
@@ -185,7 +199,9 @@ silently, and medium where a margin or a check was missing.
      - (review row 17) no bench showed that the loop recovers once both integrators saturate.
      - medium
      - the overload bench drives 1.25 FS for 16 clocks, then +0.25 FS, and takes the mean code over 32 clocks
-       from the 16th clock after the step back.
+       from the 16th clock after the step back. It is a bench of its own, not more clocks of the loop
+       bench's transient: the loop's corner runs end last in CI, and 64 more clocks there would lengthen
+       them by about 11 minutes, where the overload runs take cores beside them.
      - the project's row overload_recovery at every corner: in the CI run of the drawn design (extracted
        integ1, other blocks schematic) the mean code was back within 0.4464% FS at every corner:
        0.0000% FS at tt, ss_hot and ff_hot and 0.4464% FS at ss_cold, with v2 peaks of 1.62 to 2.00 V in
@@ -201,8 +217,10 @@ silently, and medium where a margin or a check was missing.
        model with its noise off must later give the transistor figure within 3 dB.
      - ``make review-spectrum`` in the form of row 25 (doc/records/review-spectrum.txt, 2026-12-24, tt,
        extracted integ1 and the other blocks schematic, noiseless): 87.43 dB against 92.31 dB for the
-       ideal loop, a loss of 4.89 dB, with no slip. The comparison with the model is listed in
-       signoff/pending as spectrum_model.
+       ideal loop, a loss of 4.89 dB, with no slip. ``make review-spectrum-model`` runs the model at tt
+       with its noise off on the same input and analysis (doc/records/review-spectrum-model.txt,
+       2026-12-24): 87.61 dB against the same 92.31 dB for the ideal loop, 0.18 dB from the transistors,
+       within the 3 dB asked.
    * - 21
      - the blocks were run only at the four corners of the specification, so a block that stops working
        where process, supply, temperature and the passives cross would go unseen.
@@ -251,13 +269,22 @@ silently, and medium where a margin or a check was missing.
        a 128-clock sine that no row reads.
      - high
      - a mismatch sample of the loop bench stops after the DC test, 234 clocks with the reset in place of
-       362; each parameter of the model, once built, will come from a block bench of a few minutes on one
-       core, and no fault reruns a whole-modulator bench.
+       362; each parameter of the model comes from a block bench of a few minutes on one core, run once
+       a corner and kept for the loop bench there, and no fault reruns a whole-modulator bench; every
+       run but the loop's corner runs yields its core to them.
      - doc/records/ci-time.txt: the CI run of commit 0025009 in a clean clone, both configurations and both
        planted faults, took 76 minutes, with the mismatch samples ending 65 to 68 minutes in after 2526 to
        2660 s of analysis each, and the clocks of each whole-modulator bench in a table. The model bench
        is not built, so a run within 100 minutes with it and its fault stays open in signoff/pending as
-       ci_time, with the estimate of what they add.
+       ci_time, with the estimate of what they add. The first CI run with the model bench, the
+       decimator, the flow and all four faults (a commit that did not land, 2026-12-24) took 113 minutes.
+       The block simulations then ran twice at each corner and all five again in the fault, every run
+       had the same priority, and signoff's slots, one a core, queued the other benches behind the
+       loop's runs (doc/notes/ci-time-queue.md). Block and strobe-delay runs are now kept and shared
+       (tests/runs.test), every run but the loop's corner runs yields (nice), and signoff has twice as
+       many slots as cores: the CI run of commit b8c7f14 took 93.5 minutes with every bench and fault,
+       SIGNOFF PASS on both configurations, and its table of clocks by bench; the 30-minute aim stays
+       open in signoff/pending as ci_time.
    * - 25
      - (review row 20) the spectrum record of row 20 needs 2125 clocks, about five and a quarter hours of
        one core, longer than a working session, so it never ran after the slips were mended.
@@ -278,10 +305,11 @@ silently, and medium where a margin or a check was missing.
      - (review row 21) the comparator trip points spread with a sigma of 18.1 to 24.3 mV over 30 fixed-seed
        samples, and the model takes the nominal trip points only, so no SNDR figure sees the spread.
      - medium
-     - the model bench will also print the SNDR with each comparator's offset drawn from a fixed seed with
-       the measured sigma, beside model_sndr, and the datasheet will state the spread and its cost.
-     - not built yet: the model is listed in signoff/pending under model, and this figure as
-       comparator_offset_sndr.
+     - the model bench also prints the SNDR with each comparator's trip point moved by a fixed-seed draw
+       with that comparator's sigma over the 30 samples, beside model_sndr, and the datasheet states the
+       spread and its cost.
+     - model.sndr_spread_db at every corner, printed by the model bench in the CI run; the datasheet's
+       section on the behavioural model.
    * - 27
      - (review row 22) after 16 clocks at 1.25 FS the loop stays clipped for some clocks once the input
        returns to +0.25 FS, and nothing told a user how long an overload blinds the monitor.

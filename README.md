@@ -34,16 +34,16 @@ outside; the bias currents are made inside by a self-biased constant-gm generato
 ## Results
 
 <!-- results -->
-Figures of the CI run of 2026-12-24 (make test in a clean clone, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
+Figures of the CI run of 2026-12-25 (make test in a clean clone of commit b8c7f14, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
 written by scripts/results.tcl from their spec/values.csv. A corner with more than one figure lists its
 mismatch samples, "-" marks a corner that the row does not name, and "not run" a row whose part is not
 built yet (see signoff/pending).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|
-| model_sndr | at least 68 dB | not run | not run | not run | not run | no figure |
-| model_sndr_stretch | at least 74 dB (stretch) | not run | not run | not run | not run | no figure |
-| agreement | at most 1 % FS | not run | not run | not run | not run | no figure |
+| model_sndr | at least 68 dB | 79.75 | 80.51 | 79.13 | 78.77 | model, its parameters from schematic, integ1 extracted |
+| model_sndr_stretch | at least 74 dB (stretch) | 79.75 | 80.51 | 79.13 | 78.77 | model, its parameters from schematic, integ1 extracted |
+| agreement | at most 1 % FS | 0.2143 | 0.0714 | 0.2143 | 0.1429 | model against schematic, integ1 extracted |
 | ota1_gain | at least 60 dB | 72.42 | 71.55 | 72.18 | 71.7 | extracted |
 | integ1_settling | at most 700 ns | 378.8 | 543.8 | 391.4 | 248.5 | extracted |
 | ota1_pm | at least 55 deg | 74.72 | 89.45 | 78.92 | 67.61 | schematic, integ1 extracted |
@@ -60,11 +60,11 @@ built yet (see signoff/pending).
 | loop_codes | at most 0 | 0 | 0 | 0 | 0 | schematic, integ1 extracted |
 | power | at most 130 uW | 58.37 | - | - | - | schematic, integ1 extracted |
 | power_stretch | at most 80 uW (stretch) | 58.37 | - | - | - | schematic, integ1 extracted |
-| decimator | at most 0 | not run | - | - | - | no figure |
-| decimator_reset | at most 0 | not run | - | - | - | no figure |
-| flow_route | at most 0 | not run | - | - | - | no figure |
-| flow_slack_slow | at least 0 ns | not run | - | - | - | no figure |
-| flow_slack_fast | at least 0 ns | not run | - | - | - | no figure |
+| decimator | at most 0 | 0 | - | - | - | RTL in Icarus |
+| decimator_reset | at most 0 | 0 | - | - | - | RTL in Icarus |
+| flow_route | at most 0 | 0 | - | - | - | routed sky130hd layout |
+| flow_slack_slow | at least 0 ns | 0.7013 | - | - | - | routed sky130hd layout |
+| flow_slack_fast | at least 0 ns | 0.1541 | - | - | - | routed sky130hd layout |
 | loop_slips | at most 0 | 0 | 0 | 0 | 0 | schematic, integ1 extracted |
 | overload_recovery | at most 2 % FS | 0 | 0.4464 | 0 | 0 | schematic, integ1 extracted |
 <!-- /results -->
@@ -94,10 +94,13 @@ and the two rows that the specification names on the extracted netlist, ota1_gai
 the locked signoff/integ1.limits.toml.
 
 Planted faults are [[fault]] entries that signoff applies to a copy of the project and expects a check to
-catch: tests/faults/ota2_nulling_shorted.patch (both Miller capacitors of ota2 on the first-stage outputs,
-caught by the row ota2_hold_pm) in signoff/jersigma.toml, and tests/faults/cf1_top_plate_open.patch (one
-Cf1 unit's top plate left off the summing node in the integ1 layout script, caught by LVS) in
-signoff/integ1.toml. The corners are tt (1.80 V, 27 C), ss_cold
+catch. In signoff/jersigma.toml: tests/faults/ota2_nulling_shorted.patch (both Miller capacitors of ota2
+on the first-stage outputs, caught by the row ota2_hold_pm), tests/faults/dac1_unit_small.patch (the p-side
+DAC1 unit of bit 3 drawn 9 x 9 um in the integ1 layout script, caught by model_sndr through the bit charges
+that the model bench measures on the extracted integ1) and tests/faults/comb_narrow.patch (the second comb
+of the decimator a bit narrow, caught by the decimator bench). In signoff/integ1.toml:
+tests/faults/cf1_top_plate_open.patch (one Cf1 unit's top plate left off the summing node in the integ1
+layout script, caught by LVS). No fault reruns a whole-modulator bench. The corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at
 ss and low at ff.
 
@@ -108,7 +111,10 @@ ss and low at ff.
 | ota1_ac, ota2_ac | ngspice deck | DC gain, phase margin in the phi2 network, common-mode loop margin, hold and reset margin |
 | integ1_step | deck and Tcl post script | settling of a 0.25 V step to 0.1%, hold droop over phi1 |
 | noise | Tcl command bench at 85 C | kT/C from the netlist's capacitors, summing-node .noise in phi2 referred with the charge gain 2; an estimate |
-| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision. A mismatch sample stops after the DC test (234 clocks in place of 362), because only loop_dc_mismatch reads it |
+| loop | Tcl command bench | one transient of the whole modulator: DC error, power, then a -3 dBFS sine for missing codes; every clock's thermometer in phi2 against its strobe's decision. Beside the transient, the model's block simulations run on their own threads (the model bench at the same corner runs the same decks, and the one that starts a deck first simulates it for both), and the model at the same corner with the same DC input gives the agreement. A mismatch sample stops after the DC test (234 clocks in place of 362), runs no model, because only loop_dc_mismatch reads it, and runs at a lower priority than the corner runs |
+| model | Tcl command bench | the model's parameters at this corner from five block simulations, each in its own folder on its own thread (lib/parameters.tcl: the dac1_charge and noise benches, and the ota_curves, trip_points and integ1_step decks through benches/deck.tcl), then a -3 dBFS tone through the model and rtl/decimator.sv in Icarus: SNDR of 4096 decimated words over 0 to 5 kHz, and again with each comparator's trip point moved by a fixed-seed offset |
+| decimator | Tcl command bench, no corners | rtl/ in Icarus (benches/decimator_tb.sv), driven by the model's codes: every word against a direct convolution by the sinc3 kernel, then a reset in mid-stream and the unknown outputs after it |
+| flow | Tcl command bench, no corners | flow/decimator.tcl: the decimator through the kit's stock OpenROAD flow on sky130hd, route violations and the worst slack at the slow and fast corners with a 5% derate |
 | overload | Tcl command bench | 1.25 FS for 16 clocks, then +0.25 FS: the DC error of the mean code over 32 clocks from the 16th clock after the step back |
 | startup | Tcl command bench | settling of bias and both output common modes after a fast and a slow supply ramp, against the running state |
 
@@ -117,9 +123,10 @@ configurations, so every bench simulates them as extracted, without the estimate
 undrawn blocks keep. The command benches that use integ1 list it among their cells and stop unless the
 integ1 in their netlist is the extracted one; the noise bench reads Cs1 and Cdac1 from that netlist.
 
-The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum, dac1_charge,
-which prints the charge of each DAC1 bit in the extracted integ1 for the model, and ota_curves, which
-prints the DC gain of each OTA against its differential output for the model) and the block
+The review benches (reset_hold, sampling, cm_check, ota2_swing, offset_drift, spectrum, which runs the
+model in place of the transistors with SPECTRUM_MODEL=only, model_sweep, dac1_charge, which prints the
+charge of each DAC1 bit and the sampling capacitance in the extracted integ1, and ota_curves, which
+prints the DC gain of each OTA against its differential output) and the block
 benches of the designers (quantizer_check, clockgen_check, bias_check) are in the same configuration, and
 no row reads them. review/mismatch.toml adds ota1_offset (ota1 in unity gain, its input offset) and
 trip_points (the seven comparator trip points on a ramp at the loop's strobe rate). The rows loop_slips
@@ -134,13 +141,24 @@ doc/notes/latch-slips-long-steps.md).
 
 ## Use
 
-Two commands do all the set-up on a fresh machine; they install tcl, tcllib, ngspice, Magic, Netgen and KLayout where missing.
+Two commands do all the set-up on a fresh machine; they install tcl, tcllib, ngspice, Magic, Netgen, KLayout and Icarus Verilog where missing, and stop if signoff or the OpenROAD flow ($FLOW_HOME) is not installed.
 
 | command | what it does |
 |---|---|
 | `make sim` | the loop bench at tt: the whole modulator on transistors with the extracted integ1, printing its figures (more than an hour of one core) |
 | `make layout` | the drawn cells from their scripts in layout/ into build/layout (seconds) |
 | `make test` | what CI runs: the measurement tests, the pending list, the layout, and `signoff run` on each configuration in signoff/ |
+
+How CI keeps to its time. The loop bench's four corner runs, over 70 minutes each, end last, so every
+other ngspice run of the project's command benches yields its core to them: the mismatch samples,
+which end second, and the model's block simulations run at nice 5, the start-up and overload benches at
+nice 19. `make test` lets signoff start twice as many runs as there are cores (JOBS), so that no core
+stands idle while runs wait for a slot, and runs the two configurations side by side. A block simulation or strobe-delay run is kept under build/runs, keyed by
+a hash of its deck with every project file that it includes written out and signoff's netlist cut to
+the cells that it reaches (lib/spice.tcl), and a later run of the same deck takes the kept log and data
+in place of simulating again: the model bench and the loop bench at one corner share their five block
+simulations, the whole-modulator benches at one corner share one strobe-delay run, and a planted fault
+that changes only integ1 reruns only the block simulations that reach integ1.
 
 | target | record |
 |---|---|
@@ -153,6 +171,8 @@ Two commands do all the set-up on a fresh machine; they install tcl, tcllib, ngs
 | `make review-trip-corners` | the same two benches without mismatch at every corner, for the model, in doc/records/review-trip-corners.txt |
 | `make review-dac1-charge` | the charge of each DAC1 bit in the extracted integ1 at tt, for the model, in doc/records/review-dac1-charge.txt |
 | `make review-ota-curves` | the DC gain of ota1 (extracted) and ota2 against differential output at every corner, for the model, in doc/records/review-ota-curves.txt |
+| `make review-spectrum-model` | the model at tt with its noise off on the record of review-spectrum, beside the ideal loop, in doc/records/review-spectrum-model.txt (minutes) |
+| `make review-model-sweep` | the model's SNDR against input amplitude from -60 to 0 dBFS and over 30 seeds of the DAC draw at ff_hot and ss_hot, in doc/records/review-model-sweep.txt |
 | `make fault-swapped-tap-pair` | tests/faults/swapped_tap_pair.patch applied to a copy, loop bench at tt, in doc/records/ |
 | `make plots` | the datasheet's curves in doc/plots/ |
 | `make layout-png` | doc/plots/integ1-layout.png from the drawn integ1 |
@@ -163,8 +183,11 @@ Two commands do all the set-up on a fresh machine; they install tcl, tcllib, ngs
 |---|---|
 | spice/ | one block a file, hand-written SPICE |
 | layout/ | one Magic Tcl script for each drawn cell, on the kit's device generators |
+| model/ | the real-number SystemVerilog model of the loop and its Icarus bench |
+| rtl/ | the decimation filter: thermometer count and sinc3 by 32, synthesisable SystemVerilog |
+| flow/ | the decimator's OpenROAD flow script, its SDC and flow settings |
 | benches/ | ngspice decks, the Tcl command benches and post scripts |
-| lib/ | the Tcl measurement procedures and the ngspice runner of the command benches |
+| lib/ | the Tcl measurement procedures, the ngspice runner of the command benches, the model's parameters and its Icarus runner |
 | tests/ | tests of the measurement code (tests/all.tcl), their cases, and the planted faults |
 | signoff/ | sign-off configurations, the copy of the locked limits, and the pending list |
 | review/ | configurations of the review runs that CI does not run (crossings, mismatch) |

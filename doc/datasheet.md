@@ -2,8 +2,10 @@
 
 jersigma is a second-order, single-loop, fully differential switched-capacitor delta-sigma modulator with
 an eight-level flash quantizer and a unary capacitor DAC, on SKY130 at 1.8 V. It converts a differential
-input in a 5 kHz band at 640 kHz (OSR 64) and gives a thermometer code t[6:0] with a data clock dclk. It is
-meant to sit beside every supply domain of a power manager and measure its voltage and current.
+input in a 5 kHz band at 640 kHz (OSR 64) and gives a thermometer code t[6:0] with a data clock dclk. A
+synthesisable sinc3 filter decimates the code by 32 to 19-bit words at 20 kHz. It is meant to sit beside
+every supply domain of a power manager and measure its voltage and current, so its power counts once for
+every domain.
 
 ## Loop
 
@@ -44,6 +46,96 @@ rst must stay high for at least 20 us after the supply, the references and the c
 limit, so that the bias and both output common modes have settled before conversion starts. The benches
 hold it for 13 clocks (20.3 us) and release it 0.1 clock into a phi1, ahead of that phi1's strobe.
 
+## Decimation filter
+
+rtl/ holds the logic that follows the modulator, in synthesisable SystemVerilog. rtl/count.sv turns t[6:0]
+into the signed level 2k - 7, and rtl/sinc3.sv filters it with three integrators at the modulator clock and
+three combs at 20 kHz. rtl/decimator.sv is the top.
+
+| port | direction | meaning |
+|---|---|---|
+| clk | input | dclk of the modulator, 640 kHz |
+| reset | input | synchronous, active high; clears every register |
+| t[6:0] | input | thermometer code, sampled on the rising edge of clk |
+| word[18:0] | output | signed two's complement, 7 x 32^3 = 229376 for a level of +7 held, which stands for +0.8 V |
+| valid | output | high for one clock when a new word is out |
+
+dclk stops while the modulator's rst is high, because the clock generator holds phi1, so the filter's
+synchronous reset must stay asserted for at least one dclk edge after rst falls. The model bench keeps its
+dclk running through reset and does not show this.
+
+The integrators wrap, and the combs undo the wrap exactly because the word holds the whole range. Word m
+after reset is the sinc3 sum of the levels up to clock 32m + 28, and valid rises three clocks later. The
+response falls by 0.11 dB at 1 kHz and by 2.7 dB at 5 kHz, and the figures below leave that droop
+uncorrected. The filter was taken through the kit's stock OpenROAD flow on sky130hd (flow/decimator.tcl)
+with a 5% timing derate. The CI run's figures are in the results table.
+
+## Behavioural model
+
+model/modulator.sv is a real-number model of the loop in SystemVerilog, run in Icarus. Each clock, phi1
+samples the input with its noise and the comparators decide on the held v2, and in phi2 each integrator
+moves its output by the charge balance of its summing node:
+
+    Cf (v[n+1] - v[n]) = Cs x - sum_i s_i q_i + (Cf + Cp + Cs + Cdac) vx[n+1] - (Cf + Cp) vx[n]
+
+where s_i is +1 for a high bit and -1 for a low one, q_i is the charge of DAC unit i, and the summing node
+sits at vx = -v / A(v) with the OTA's gain A taken from its curve against differential output. The step is
+then cut short by the settling left at the end of phi2 and held within the OTA's clip. The second
+integrator takes v1 as it stood before the same phi2, so both integrators delay as in the loop above.
+
+The model bench (benches/model.tcl) takes every parameter at its corner from five block simulations on the
+corner's netlist, with the drawn integ1 extracted, side by side on one thread each:
+
+| parameter | from |
+|---|---|
+| Cs1, Cf1 and the 14 DAC1 bit charges | dac1_charge: a known charge, each bit turned alone and a 0.2 V input step in the extracted integ1, mismatch off, wiring included |
+| DAC1 mismatch | the model's own draw with seed 1, keyed by each unit's plates, times the kit's sigma for the unit's area (4.63e-4 for 10 x 10 um at tt) |
+| Cs2, Cf2 and the DAC2 units | the MIM units of spice/integ2.spice at the corner's capacitance, with the same draw |
+| ota1 and ota2 gain against output, and their clip | ota_curves: open-loop DC sweeps of each OTA with its CMFB, to +-0.9 V and to saturation |
+| settling left at the end of phi2 | integ1_step: a single-pole fit to the 1% and 0.1% settling times of each integrator's first step |
+| seven comparator trip points | trip_points: a slow ramp at the loop's strobe rate |
+| kT/C, OTA thermal and flicker noise | the noise bench's three parts, an estimate from .noise, as seeded random sequences |
+
+A -3 dBFS tone at 1000.98 Hz (bin 205 of 4096 words) runs through the model and rtl/decimator.sv, and the
+SNDR over 0 to 5 kHz is taken from 4096 decimated words after 8 words of settling, with a Blackman window,
+the tone's lobe of bins 202 to 208 as signal and bins 0 to 3 left out as DC. A second run moves each
+comparator's trip point by a fixed-seed draw with the sigma of that comparator over 30 mismatch samples
+(22.9, 21.6, 20.9, 18.4, 18.1, 24.3 and 21.3 mV).
+
+| figure at the corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Cs1 as the input charge sees it, per side | 1518.1 fF | 1715.4 fF | 1715.4 fF | 1334.3 fF |
+| DAC1, sum of the bit charges over 0.8 V, per side | 1518.8 fF | 1716.1 fF | 1716.5 fF | 1335.1 fF |
+| Cf1, per side | 3039.2 fF | 3429.4 fF | 3431.7 fF | 2675.8 fF |
+| ota1 and ota2 DC gain at zero output | 72.6, 70.6 dB | 71.2, 69.2 dB | 72.3, 70.0 dB | 72.3, 70.9 dB |
+| v1 and v2 clip, differential | 1.72, 1.72 V | 1.43, 1.40 V | 1.41, 1.37 V | 1.72, 1.73 V |
+| step left at the end of phi2, integ1 and integ2 | 2.3e-8, 1.2e-6 | 9.5e-8, 1.0e-4 | 2.0e-11, 4.9e-5 | 4.3e-11, 3.7e-9 |
+| SNDR, -3 dBFS at 1001 Hz (model_sndr) | 79.75 dB | 80.51 dB | 79.13 dB | 78.77 dB |
+| SNDR with the comparator offsets drawn | 79.90 dB | 80.53 dB | 79.14 dB | 78.86 dB |
+
+These come from `signoff sim` runs of the model bench on 2026-12-24, and the CI run of commit b8c7f14
+(2026-12-25) gave the same SNDR figures (block parameters from the schematics with integ1 extracted). The comparator offsets move the SNDR by less than 0.2 dB,
+because the loop shapes an error at the quantizer like its own quantization noise. The SNDR is set by the
+noise: the kT/C, thermal and flicker parts of the noise bench at each corner's own temperature.
+
+The loop bench runs the same model at its corner with the transistor run's DC input of +0.25 FS, its 13
+clocks of reset and its window of 200 clocks after 20, and prints the size of the difference of the two mean codes as
+the agreement.
+
+## Stable input range
+
+![model SNDR against amplitude](plots/model-sndr-amplitude.png)
+
+At ff_hot, the corner of the lowest model_sndr, and at ss_hot, the corner of the smallest OTA clip, the
+model's SNDR rises by 10 dB for every 10 dB of input from 22.3 and 22.7 dB at -60 dBFS, to a peak of 80.8
+and 80.4 dB at -0.5 dBFS. At 0 dBFS the loop overloads and the SNDR falls to 66.2 and 65.8 dB. The stable
+input range is therefore up to -0.5 dBFS at both corners, and the dynamic range is about 82 dB. The
+clip of v2 (1.37 V differential at ss_hot) lies well outside the 0.9 V that v2 reaches at -3 dBFS, so the
+low supply does not narrow the range. Over 30 seeds of the DAC unit draw at -3 dBFS the SNDR lies between
+76.97 and 79.45 dB at ff_hot (median 78.95 dB) and between 77.35 and 79.92 dB at ss_hot (median 79.45 dB).
+The figures come from the model with its block parameters from the schematics and the extracted integ1
+(make review-model-sweep, doc/records/review-model-sweep.txt, 2026-12-24).
+
 ## Overload
 
 An input beyond full scale drives both integrators into their clip. After 16 clocks at 1.25 FS, which take
@@ -51,10 +143,10 @@ v2 to 1.62 to 2.00 V differential, and a step back to +0.25 FS, the output stays
 tt, 9 at ss_cold and ss_hot and 11 at ff_hot, then swings for a few clocks while the integrators unwind
 (once down to code 1 at tt). From the 16th clock after the step, the mean code over 32 clocks lies within
 0.45% FS of the input at every corner, so the codes of the first 16 clocks after an overload ends should
-be discarded. These figures come from the overload bench in the CI run of 2026-12-24 (integ1 extracted,
+be discarded. These figures come from the overload bench in the CI run of commit b8c7f14 (2026-12-25, integ1 extracted,
 the other blocks schematic).
 
-## Spectrum on transistors
+## Spectrum on transistors and in the model
 
 A record of 1024 clocks of a -3 dBFS sine at 1250 Hz, two whole periods, on the whole modulator at tt
 (integ1 extracted, the other blocks schematic, a noiseless transient) gives 87.4 dB SNDR over 0 to 5 kHz,
@@ -63,7 +155,14 @@ against 92.3 dB for the ideal loop on the same input and analysis, a loss of 4.9
 signal, and the mean power of bins 5 to 8 is scaled to the band's eight bins. So short a record is
 coarse, and what it reads for the ideal loop itself depends on the tone's bin and phase, so the loss
 against the ideal loop is the figure that counts. Device noise is not in the transient and comes on top
-(see the noise budget below).
+(see the noise budget below). The behavioural model at tt with its noise off, on the same input and
+analysis, gives 87.6 dB, 0.2 dB from the transistors (make review-spectrum-model, 2026-12-24).
+
+![model output spectrum](plots/model-spectrum.png)
+
+The plot shows the decimated words of the model bench at tt in the CI run, noise on, with the droop of the
+sinc3 filter uncorrected. The floor near -110 dB against the tone is the model's device noise, and above
+the band's edge at 5 kHz (dashed) the sinc3 droop holds down the rise of the shaped quantization noise.
 
 ## Capacitors and noise
 
@@ -94,21 +193,30 @@ loop gives 93 dB SQNR at -3 dBFS.
 
 ![summing-node noise density](plots/noise-density.png)
 
+## Power
+
+Power counts every source of the bench but the input signal: the supply, the three references, the
+master clock and rst, each through its own source impedance. Over the 200 clocks of the DC test at tt it is
+58.4 uW in the CI run of commit b8c7f14 (2026-12-25, schematic, integ1 extracted), against 130 uW in the specification and the 80 uW stretch. The
+two OTAs draw 18.0 uA and 5.2 uA (32 and 9 uW, schematic, with their 1 uA references) and the bias
+generator's core 4.4 uW, with its three 1 uA outputs counted in the blocks that take them
+(doc/notes/bias-power.md). The decimator is not included.
+
 ## Results
 
 ![integ1 steps after reset](plots/integ1-step.png)
 
 <!-- results -->
-Figures of the CI run of 2026-12-24 (make test in a clean clone, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
+Figures of the CI run of 2026-12-25 (make test in a clean clone of commit b8c7f14, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
 written by scripts/results.tcl from their spec/values.csv. A corner with more than one figure lists its
 mismatch samples, "-" marks a corner that the row does not name, and "not run" a row whose part is not
 built yet (see signoff/pending).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|
-| model_sndr | at least 68 dB | not run | not run | not run | not run | no figure |
-| model_sndr_stretch | at least 74 dB (stretch) | not run | not run | not run | not run | no figure |
-| agreement | at most 1 % FS | not run | not run | not run | not run | no figure |
+| model_sndr | at least 68 dB | 79.75 | 80.51 | 79.13 | 78.77 | model, its parameters from schematic, integ1 extracted |
+| model_sndr_stretch | at least 74 dB (stretch) | 79.75 | 80.51 | 79.13 | 78.77 | model, its parameters from schematic, integ1 extracted |
+| agreement | at most 1 % FS | 0.2143 | 0.0714 | 0.2143 | 0.1429 | model against schematic, integ1 extracted |
 | ota1_gain | at least 60 dB | 72.42 | 71.55 | 72.18 | 71.7 | extracted |
 | integ1_settling | at most 700 ns | 378.8 | 543.8 | 391.4 | 248.5 | extracted |
 | ota1_pm | at least 55 deg | 74.72 | 89.45 | 78.92 | 67.61 | schematic, integ1 extracted |
@@ -125,11 +233,11 @@ built yet (see signoff/pending).
 | loop_codes | at most 0 | 0 | 0 | 0 | 0 | schematic, integ1 extracted |
 | power | at most 130 uW | 58.37 | - | - | - | schematic, integ1 extracted |
 | power_stretch | at most 80 uW (stretch) | 58.37 | - | - | - | schematic, integ1 extracted |
-| decimator | at most 0 | not run | - | - | - | no figure |
-| decimator_reset | at most 0 | not run | - | - | - | no figure |
-| flow_route | at most 0 | not run | - | - | - | no figure |
-| flow_slack_slow | at least 0 ns | not run | - | - | - | no figure |
-| flow_slack_fast | at least 0 ns | not run | - | - | - | no figure |
+| decimator | at most 0 | 0 | - | - | - | RTL in Icarus |
+| decimator_reset | at most 0 | 0 | - | - | - | RTL in Icarus |
+| flow_route | at most 0 | 0 | - | - | - | routed sky130hd layout |
+| flow_slack_slow | at least 0 ns | 0.7013 | - | - | - | routed sky130hd layout |
+| flow_slack_fast | at least 0 ns | 0.1541 | - | - | - | routed sky130hd layout |
 | loop_slips | at most 0 | 0 | 0 | 0 | 0 | schematic, integ1 extracted |
 | overload_recovery | at most 2 % FS | 0 | 0.4464 | 0 | 0 | schematic, integ1 extracted |
 <!-- /results -->
@@ -204,10 +312,11 @@ measured 82 dB (reference thesis, section 4.5 and its Table 4.1). jersigma diffe
 
 | item | published | jersigma | why |
 |---|---|---|---|
+| sizing of Cs | ideal quantization formula | kT/C-aware budget, P_Q + (2kT/(OSR Cs))(1 + Cdac/Cs) | the ideal formula ignores the charge noise of every unit capacitor, which is what separated 106 dB from 82 dB |
+| performance model | the ideal quantization formula | a real-number model whose every parameter comes from block simulations at each corner, on the extracted first integrator | a prediction from ideal blocks stood 24 dB above the measurement |
 | process | 0.18 um | SKY130 | the kit on hand |
 | OSR, clock | 96 | 64 at 640 kHz | 5 kHz band at a low clock, for power |
 | full scale | | 1.6 V differential | +-0.4 V a side around 0.9 V at 1.62 V supply |
-| sizing of Cs | ideal quantization formula | kT/C-aware budget, P_Q + (2kT/(OSR Cs))(1 + Cdac/Cs) | the ideal formula ignores the charge noise of every unit capacitor, which is what separated 106 dB from 82 dB |
 | Cs1 | 3.6 pF | 1.44 pF | kT/C alone needs 86 fF; the DAC unit's matching (0.047% for 10 x 10 um) sets the unit, and seven units make Cs1 |
 | OTA | | two-stage Miller, NMOS low-vt input pair | the input common mode of 0.9 V leaves a PMOS pair no headroom at ss, 1.62 V, -40 C |
 | reset | | clock held in phi1, CMFB free-running | a reset with the clocks running left ota2 without phase margin in phi2 |
