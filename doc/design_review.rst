@@ -143,7 +143,7 @@ silently, and medium where a margin or a check was missing.
        the second run. Both runs read +0.0714% FS with no slip and no missing code, a difference of 0.0000%
        FS against the 0.3% FS allowed (doc/records/review-saved-nodes-fewer.txt and
        review-saved-nodes-more.txt, schematic, run before the parameterised switch gave way to the
-       fixed-size switch cells); row agreement at every corner: in the CI run of commit b8c7f14 the model
+       fixed-size switch cells); row agreement at every corner: in the CI run of commit 091576a the model
        read 0.0714 to 0.2143% FS below the transistors (0.2143% FS at ss_hot), against the 1% FS
        allowed.
    * - 14
@@ -282,7 +282,7 @@ silently, and medium where a margin or a check was missing.
        had the same priority, and signoff's slots, one a core, queued the other benches behind the
        loop's runs (doc/notes/ci-time-queue.md). Block and strobe-delay runs are now kept and shared
        (tests/runs.test), every run but the loop's corner runs yields (nice), and signoff has twice as
-       many slots as cores: the CI run of commit b8c7f14 took 93.5 minutes with every bench and fault,
+       many slots as cores: the CI run of commit 091576a took 82 minutes with every bench and fault,
        SIGNOFF PASS on both configurations, and its table of clocks by bench; the 30-minute aim stays
        open in signoff/pending as ci_time.
    * - 25

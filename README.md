@@ -34,7 +34,7 @@ outside; the bias currents are made inside by a self-biased constant-gm generato
 ## Results
 
 <!-- results -->
-Figures of the CI run of 2026-12-25 (make test in a clean clone of commit b8c7f14, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
+Figures of the CI run of 2026-12-25 (make test in a clean clone of commit 091576a, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
 written by scripts/results.tcl from their spec/values.csv. A corner with more than one figure lists its
 mismatch samples, "-" marks a corner that the row does not name, and "not run" a row whose part is not
 built yet (see signoff/pending).
@@ -149,14 +149,15 @@ Two commands do all the set-up on a fresh machine; they install tcl, tcllib, ngs
 | `make layout` | the drawn cells from their scripts in layout/ into build/layout (seconds) |
 | `make test` | what CI runs: the measurement tests, the pending list, the layout, and `signoff run` on each configuration in signoff/ |
 
-How CI keeps to its time. The loop bench's four corner runs, over 70 minutes each, end last, so every
-other ngspice run of the project's command benches yields its core to them: the mismatch samples,
-which end second, and the model's block simulations run at nice 5, the start-up and overload benches at
-nice 19. `make test` lets signoff start twice as many runs as there are cores (JOBS), so that no core
-stands idle while runs wait for a slot, and runs the two configurations side by side. A block simulation or strobe-delay run is kept under build/runs, keyed by
-a hash of its deck with every project file that it includes written out and signoff's netlist cut to
-the cells that it reaches (lib/spice.tcl), and a later run of the same deck takes the kept log and data
-in place of simulating again: the model bench and the loop bench at one corner share their five block
+How CI keeps to its time. The loop bench's four corner runs, 54 to 76 minutes each in the CI runs of
+doc/records/ci-time.txt, end last, so every other ngspice run of the project's command benches yields
+its core to them: the mismatch samples, which end second, and the model's block simulations run at nice
+5, the start-up and overload benches at nice 19. `make test` lets signoff start twice as many runs as
+there are cores (JOBS), so that no core stands idle while runs wait for a slot, and runs the two
+configurations side by side. A block simulation or strobe-delay run is kept under build/runs, keyed by a
+hash of its deck with every project file that it includes written out and signoff's netlist cut to the
+cells that it reaches (lib/spice.tcl), and a later run of the same deck takes the kept log and data in
+place of simulating again: the model bench and the loop bench at one corner share their five block
 simulations, the whole-modulator benches at one corner share one strobe-delay run, and a planted fault
 that changes only integ1 reruns only the block simulations that reach integ1.
 

@@ -113,7 +113,7 @@ comparator's trip point by a fixed-seed draw with the sigma of that comparator o
 | SNDR, -3 dBFS at 1001 Hz (model_sndr) | 79.75 dB | 80.51 dB | 79.13 dB | 78.77 dB |
 | SNDR with the comparator offsets drawn | 79.90 dB | 80.53 dB | 79.14 dB | 78.86 dB |
 
-These come from `signoff sim` runs of the model bench on 2026-12-24, and the CI run of commit b8c7f14
+These come from `signoff sim` runs of the model bench on 2026-12-24, and the CI run of commit 091576a
 (2026-12-25) gave the same SNDR figures (block parameters from the schematics with integ1 extracted). The comparator offsets move the SNDR by less than 0.2 dB,
 because the loop shapes an error at the quantizer like its own quantization noise. The SNDR is set by the
 noise: the kT/C, thermal and flicker parts of the noise bench at each corner's own temperature.
@@ -143,7 +143,7 @@ v2 to 1.62 to 2.00 V differential, and a step back to +0.25 FS, the output stays
 tt, 9 at ss_cold and ss_hot and 11 at ff_hot, then swings for a few clocks while the integrators unwind
 (once down to code 1 at tt). From the 16th clock after the step, the mean code over 32 clocks lies within
 0.45% FS of the input at every corner, so the codes of the first 16 clocks after an overload ends should
-be discarded. These figures come from the overload bench in the CI run of commit b8c7f14 (2026-12-25, integ1 extracted,
+be discarded. These figures come from the overload bench in the CI run of commit 091576a (2026-12-25, integ1 extracted,
 the other blocks schematic).
 
 ## Spectrum on transistors and in the model
@@ -197,7 +197,7 @@ loop gives 93 dB SQNR at -3 dBFS.
 
 Power counts every source of the bench but the input signal: the supply, the three references, the
 master clock and rst, each through its own source impedance. Over the 200 clocks of the DC test at tt it is
-58.4 uW in the CI run of commit b8c7f14 (2026-12-25, schematic, integ1 extracted), against 130 uW in the specification and the 80 uW stretch. The
+58.4 uW in the CI run of commit 091576a (2026-12-25, schematic, integ1 extracted), against 130 uW in the specification and the 80 uW stretch. The
 two OTAs draw 18.0 uA and 5.2 uA (32 and 9 uW, schematic, with their 1 uA references) and the bias
 generator's core 4.4 uW, with its three 1 uA outputs counted in the blocks that take them
 (doc/notes/bias-power.md). The decimator is not included.
@@ -207,7 +207,7 @@ generator's core 4.4 uW, with its three 1 uA outputs counted in the blocks that 
 ![integ1 steps after reset](plots/integ1-step.png)
 
 <!-- results -->
-Figures of the CI run of 2026-12-25 (make test in a clean clone of commit b8c7f14, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
+Figures of the CI run of 2026-12-25 (make test in a clean clone of commit 091576a, signoff run on signoff/integ1.toml and signoff/jersigma.toml),
 written by scripts/results.tcl from their spec/values.csv. A corner with more than one figure lists its
 mismatch samples, "-" marks a corner that the row does not name, and "not run" a row whose part is not
 built yet (see signoff/pending).

@@ -36,11 +36,12 @@ Three things together.
 - The loop's corner runs keep full priority; the mismatch samples and the block simulations run at
   nice 5, start-up and overload at nice 19, and they take the cores that the corner runs leave. The
   strobe-delay run, which a corner run may wait for, runs at full priority. A first try with everything
-  else at nice 19 (CI run of commit ba34037, 104 minutes) starved the mismatch samples, which ended 16
+  else at nice 19 (a CI run of 2026-12-25 of a commit that did not land, 104 minutes) starved the mismatch samples, which ended 16
   minutes after the corner runs.
 - `make test` gives signoff twice as many slots as cores, so that a waiting run no longer keeps a core
   idle, and runs the two configurations side by side; the priorities decide who runs. The time-outs of the start-up, overload and model benches
   became 110 minutes, since they now yield their cores.
 
-The CI run of commit b8c7f14 took 93.5 minutes with every bench and fault (doc/records/ci-time.txt), of
-88.5 that its 708 core-minutes would take on eight cores.
+The CI run of commit 091576a took 82 minutes with every bench and fault (doc/records/ci-time.txt), of
+76.4 that its 611 core-minutes would take on eight cores; a run of the same benches earlier that day
+took 93.5 minutes, of 88.5 for its 708 core-minutes.
