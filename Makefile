@@ -89,7 +89,8 @@ review-saved-nodes-more: deps
 	LOOP_SAVE="v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.p1) v(xdut.p2)" \
 	    $(RECORD) review-saved-nodes-more signoff sim signoff/jersigma.toml loop --corner ss_hot --samples 0
 
-review-spectrum: deps
+# the transistors, then the model with its noise off on the same record (review-spectrum-model)
+review-spectrum: deps layout review-spectrum-model
 	$(RECORD) review-spectrum signoff sim signoff/jersigma.toml spectrum --corner tt --samples 0
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives

@@ -165,7 +165,7 @@ that changes only integ1 reruns only the block simulations that reach integ1.
 |---|---|
 | `make review` | all of the design-review runs below |
 | `make review-reset`, `review-sampling`, `review-cm`, `review-ota2-swing`, `review-offset`, `review-runtime` | doc/records/NAME.txt |
-| `make review-spectrum` | 1024 clocks of a -3 dBFS sine at 1250 Hz (two whole periods) at tt after 13 clocks in reset and 16 to settle: SNDR over 0 to 5 kHz, the ideal loop's on the same input and analysis, and the loss between them, in doc/records/review-spectrum.txt (about three hours of one core) |
+| `make review-spectrum` | 1024 clocks of a -3 dBFS sine at 1250 Hz (two whole periods) at tt after 13 clocks in reset and 16 to settle: SNDR over 0 to 5 kHz, the ideal loop's on the same input and analysis, and the loss between them, in doc/records/review-spectrum.txt (about three hours of one core); it first makes review-spectrum-model, the model on the same record |
 | `make -j2 review-saved-nodes` | two loop runs at ss_hot that differ only in their saved nodes, in doc/records/review-saved-nodes-fewer.txt and -more.txt |
 | `make review-crossings` | each block's shortest bench at ff 1.98 V -40 C, ff 1.62 V 85 C (`--at`), and at ss 1.62 V -40 C with resistors and capacitors low and ff 1.98 V 85 C with them high (review/crossings.toml), in doc/records/review-crossings-*.txt |
 | `make review-mismatch` | 30 fixed-seed mismatch samples at tt of the ota1 input offset and of each comparator's trip point (review/mismatch.toml), in doc/records/review-mismatch.txt |
