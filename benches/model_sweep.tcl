@@ -53,5 +53,7 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
 set sorted [lsort -real $results]
 puts "seeds = $seeds"
 puts "seed_sndr_min_db = [format %.2f [lindex $sorted 0]]"
-puts "seed_sndr_median_db = [format %.2f [expr {([lindex $sorted 14] + [lindex $sorted 15]) / 2.0}]]"
+set middle [expr {$seeds / 2}]
+set median [expr {$seeds % 2 ? [lindex $sorted $middle] : ([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+puts "seed_sndr_median_db = [format %.2f $median]"
 puts "seed_sndr_max_db = [format %.2f [lindex $sorted end]]"

@@ -14,13 +14,18 @@ namespace eval model {
     }
 }
 
+# the loop of nominal capacitors, infinite gain, ideal settling, no clip and no noise
 proc model::ideal_parameters {} {
+    # one mim unit at the kit's nominal 2 fF/um^2 with its 0.15 um edge growth: 10.15^2 * 2 fF for the
+    # 10 x 10 um unit of integ1, 3.65^2 * 2 fF for the 3.5 x 3.5 um unit of integ2
     set unit1 206e-15
     set half2 26.6e-15
+    # thresholds midway between the eight levels of the 0.8 V differential full scale, 1.6 V / 7 apart
     set trips {}
     for {set i 0} {$i < 7} {incr i} {
         lappend trips [expr {($i - 3) * (1.6 / 7.0)}]
     }
+    # each dac unit's bottom plate moves 0.4 V, from vcm to a reference; integ2 has two units a bit a side
     return [dict create \
         cs1 [expr {7 * $unit1}] cf1 [expr {14 * $unit1}] cp1 0.0 cdac1 [expr {7 * $unit1}] \
         q1 [lrepeat 14 [expr {$unit1 * 0.4}]] \
