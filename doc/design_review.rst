@@ -318,3 +318,8 @@ silently, and medium where a margin or a check was missing.
      - the overload bench's codes in the CI run of 2026-12-24 (integ1 extracted, other blocks schematic):
        code 7 for 12 clocks after the step back at tt, 9 at ss_cold and ss_hot and 11 at ff_hot, and the
        mean code within 0.45% FS from the 16th clock; the datasheet's section on overload.
+   * - 28
+     - the datasheet gave the OTA currents and unity-gain frequencies without their fixed 1 uA reference.
+     - low
+     - the ota rows and sentences name that reference.
+     - benches/ota1_ac.sp and benches/ota2_ac.sp.

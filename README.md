@@ -71,8 +71,9 @@ built yet (see signoff/pending).
 
 The ota rows take each margin from the principal phase of the loop gain, folded into one turn; the run
 before had read the phi1 network of ota1 a turn high at every corner (doc/notes/hold-margin-phase-wrap.md).
-The loop, startup, noise, overload and ota rows ran with the drawn cells extracted and the other blocks on
-their schematics.
+The loop, startup, noise and overload rows ran with the drawn cells extracted and the other blocks on
+their schematics. The ota rows come from each OTA, ota1 as drawn, in a schematic copy of its integrator
+network on a fixed 1 uA reference in place of the bias generator.
 
 The noise rows are taken at 85 C at each corner's process and supply, and they are estimates from .noise,
 since ngspice has no periodic noise analysis. The DC error, which read -1.57% FS at ss_hot before the

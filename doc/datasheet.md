@@ -197,10 +197,11 @@ loop gives 93 dB SQNR at -3 dBFS.
 
 Power counts every source of the bench but the input signal: the supply, the three references, the
 master clock and rst, each through its own source impedance. Over the 200 clocks of the DC test at tt it is
-58.4 uW in the CI run of commit 091576a (2026-12-25, schematic, integ1 extracted), against 130 uW in the specification and the 80 uW stretch. The
-two OTAs draw 18.0 uA and 5.2 uA (32 and 9 uW, schematic, with their 1 uA references) and the bias
-generator's core 4.4 uW, with its three 1 uA outputs counted in the blocks that take them
-(doc/notes/bias-power.md). The decimator is not included.
+58.4 uW in the CI run of commit 091576a (2026-12-25, schematic, integ1 extracted), against 130 uW in the
+specification and the 80 uW stretch. On a fixed 1 uA reference, in place of the bias generator's 1.10 uA,
+the two OTAs draw 18.0 uA and 5.2 uA (32 and 9 uW, schematic). The bias generator's core draws 4.4 uW, and
+its three outputs are counted in the blocks that take them (doc/notes/bias-power.md). The decimator is not
+included.
 
 ## Results
 
@@ -244,8 +245,9 @@ built yet (see signoff/pending).
 
 The ota rows take each margin from the principal phase of the loop gain, folded into one turn; the run
 before had read the phi1 network of ota1 a turn high at every corner (doc/notes/hold-margin-phase-wrap.md).
-The loop, startup, noise, overload and ota rows ran with the drawn cells extracted and the other blocks on
-their schematics.
+The loop, startup, noise and overload rows ran with the drawn cells extracted and the other blocks on
+their schematics. The ota rows come from each OTA, ota1 as drawn, in a schematic copy of its integrator
+network on a fixed 1 uA reference in place of the bias generator.
 
 ## Blocks
 
@@ -253,14 +255,17 @@ Schematic figures from `signoff sim` runs of each bench at each corner, 2026-12-
 
 | block | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ota1 | DC gain | 73.6 dB | 73.0 dB | 73.5 dB | 73.1 dB |
-| ota1 | loop unity gain in phi2 | 5.5 MHz | 7.1 MHz | 4.6 MHz | 4.9 MHz |
-| ota1 | supply current, with its 1 uA reference | 18.0 uA | 19.5 uA | 18.2 uA | 17.0 uA |
-| ota2 | DC gain | 70.5 dB | 69.4 dB | 69.9 dB | 70.5 dB |
-| ota2 | loop unity gain in phi2 | 2.3 MHz | 2.4 MHz | 1.8 MHz | 2.3 MHz |
-| ota2 | supply current | 5.2 uA | 5.2 uA | 5.2 uA | 5.1 uA |
+| ota1 | DC gain, on a fixed 1 uA reference | 73.6 dB | 73.0 dB | 73.5 dB | 73.1 dB |
+| ota1 | loop unity gain in phi2, on a fixed 1 uA reference | 5.5 MHz | 7.1 MHz | 4.6 MHz | 4.9 MHz |
+| ota1 | supply current, on a fixed 1 uA reference | 18.0 uA | 19.5 uA | 18.2 uA | 17.0 uA |
+| ota2 | DC gain, on a fixed 1 uA reference | 70.5 dB | 69.4 dB | 69.9 dB | 70.5 dB |
+| ota2 | loop unity gain in phi2, on a fixed 1 uA reference | 2.3 MHz | 2.4 MHz | 1.8 MHz | 2.3 MHz |
+| ota2 | supply current, on a fixed 1 uA reference | 5.2 uA | 5.2 uA | 5.2 uA | 5.1 uA |
 | integ1 | 0.25 V step to 0.1% | 281 ns | 411 ns | 335 ns | 186 ns |
 | integ1 | hold droop through phi1 on that step | 162 uV | 102 uV | 187 uV | 160 uV |
+
+The ota rows were taken on a fixed 1 uA reference in place of the bias generator. In the modulator the OTA
+currents and unity-gain frequencies scale with the generator's output, 0.76 to 1.55 uA.
 
 The clock generator gives a non-overlap of 16.3 ns at tt, 25.6 ns at ss_cold and 12.2 ns at ff_hot, p1e
 falls 4.2 to 9.2 ns ahead of p1, and the strobe rises 202 ns (ff_hot) to 494 ns (ss_cold) after p1, from
