@@ -198,8 +198,9 @@ loop gives 93 dB SQNR at -3 dBFS.
 Power counts every source of the bench but the input signal: the supply, the three references, the
 master clock and rst, each through its own source impedance. Over the 200 clocks of the DC test at tt it is
 58.4 uW in the CI run of commit 091576a (2026-12-25, schematic, integ1 extracted), against 130 uW in the
-specification and the 80 uW stretch. On a fixed 1 uA reference, in place of the bias generator's 1.10 uA,
-the two OTAs draw 18.0 uA and 5.2 uA (32 and 9 uW, schematic). The bias generator's core draws 4.4 uW, and
+specification and the 80 uW stretch. On a fixed 1 uA reference, in place of the bias generator's 1.10 uA
+(record of make review-ota2-swing, schematic), the two OTAs draw 18.0 uA and 5.2 uA (32 and 9 uW, the
+blocks table's schematic runs of 2026-12-23). The bias generator's core draws 4.4 uW, and
 its three outputs are counted in the blocks that take them (doc/notes/bias-power.md). The decimator is not
 included.
 
@@ -265,7 +266,8 @@ Schematic figures from `signoff sim` runs of each bench at each corner, 2026-12-
 | integ1 | hold droop through phi1 on that step | 162 uV | 102 uV | 187 uV | 160 uV |
 
 The ota rows were taken on a fixed 1 uA reference in place of the bias generator. In the modulator the OTA
-currents and unity-gain frequencies scale with the generator's output, 0.76 to 1.55 uA.
+currents and unity-gain frequencies scale with the generator's output, 0.76 uA at ss_cold to 1.55 uA at
+ff_hot (record of make review-ota2-swing, schematic).
 
 The clock generator gives a non-overlap of 16.3 ns at tt, 25.6 ns at ss_cold and 12.2 ns at ff_hot, p1e
 falls 4.2 to 9.2 ns ahead of p1, and the strobe rises 202 ns (ff_hot) to 494 ns (ss_cold) after p1, from
